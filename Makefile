@@ -11,7 +11,14 @@ NETLISTS := $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 LVS_NETLISTS := $(patsubst xschem/%.sch,$(LVS_DIR)/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: netlist bench trim test check clean
+BENCHES := ac noise p1db function trim stability steering gain_cells
+
+# CORNER=tt, or a process with TEMP: ss with -30 is ss_cold, ss with 85 is ss_hot, ff is ff_hot
+CORNER_NAME := $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNER),\
+  $(if $(filter ss,$(CORNER)),$(if $(filter -30,$(TEMP)),ss_cold,$(if $(filter 85,$(TEMP)),ss_hot,)),\
+  $(if $(filter ff,$(CORNER)),ff_hot,))))
+
+.PHONY: netlist bench $(BENCHES:%=bench-%) trim test check signoff law clean
 
 netlist: $(NETLISTS) $(LVS_NETLISTS)
 
@@ -28,6 +35,29 @@ $(LVS_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	HOME=$(abspath $(XSCHEM_HOME)) $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
 	  -o $(LVS_DIR) -N $*.spice $< >$(LVS_DIR)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "LVS netlist of $* is missing its subcircuit"; exit 1; }
+
+bench: $(BENCHES:%=bench-%)
+
+$(BENCHES:%=bench-%): bench-%: netlist
+	@test -n "$(CORNER_NAME)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): use tt, ss with TEMP=-30 or 85, or ff"; exit 1; }
+	signoff sim $(CONFIG) $* --corner $(CORNER_NAME)
+
+trim:
+	@test -n "$(GAINS)" || { echo "usage: make trim GAINS=file"; exit 2; }
+	tclsh scripts/trim.tcl $(GAINS)
+
+law:
+	tclsh scripts/law_report.tcl
+
+test:
+	tclsh tests/run.tcl
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+check: test signoff
+	@echo "pending items:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -124,6 +124,10 @@ proc law::control_points {} {
 # largest deviation from the least-squares line through (x, y)
 proc law::line_error {xs ys} {
     set n [llength $xs]
+    if {$n < 3 || [llength $ys] != $n} { error "line fit needs at least 3 pairs, got $n and [llength $ys]" }
+    foreach value [concat $xs $ys] {
+        if {![string is double -strict $value]} { error "line fit got '$value'" }
+    }
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
     foreach x $xs y $ys {
         set sx [expr {$sx + $x}]

@@ -101,3 +101,49 @@ foreach action {vr2 span} {
     puts [format "trim %-4s: sensitivity %.3f dB/code, bow target %.3f dB, 200 samples x 4 corners: mean %.2f -> %.2f dB, worst %.2f -> %.2f dB" \
         $action $sensitivity $bow_target [expr {$sum_before / 800}] [expr {$sum_after / 800}] $worst_before $worst_after]
 }
+
+# plain pairs against reference-leg degeneration, each with its own best
+# switch points and steps (coordinate search, ends held to the 80 % and 1 % rules)
+proc placement_cost {params} {
+    set worst 0.0
+    set penalty 0.0
+    foreach name {tt ss_cold ss_hot ff_hot} {
+        set corner [dict get $law::corners $name]
+        set worst [expr {max($worst, [law::law_error $params $corner 4])}]
+        set ib2 [lindex [law::split $params $corner 4 0.80] 2]
+        set ib0 [lindex [law::split $params $corner 4 0.40] 0]
+        set penalty [expr {$penalty + 100.0 * max(0.0, $ib2 - 0.01) + 10.0 * max(0.0, 0.72 - $ib0) + 10.0 * max(0.0, $ib0 - 0.88)}]
+    }
+    return [expr {$worst + $penalty}]
+}
+
+proc with_placement {params x} {
+    lassign $x vr1 vr2 vr3 step1 step2
+    return [dict replace $params vr [list $vr1 $vr2 $vr3] steps_db [list $step1 $step2 [expr {52.0 - $step1 - $step2}]]]
+}
+
+puts "\nbest placement for each degeneration (drop across the reference resistor at the full tail, fraction of VDD)"
+foreach degeneration {0.0 0.02 0.04} {
+    set base [dict replace $params degeneration $degeneration]
+    set x {0.43 0.56 0.69 17.5 17.5}
+    set moves {0.01 0.01 0.01 1.0 1.0}
+    set cost [placement_cost [with_placement $base $x]]
+    for {set round 0} {$round < 12} {incr round} {
+        set improved 0
+        for {set k 0} {$k < 5} {incr k} {
+            foreach sign {1 -1} {
+                set trial $x
+                lset trial $k [expr {[lindex $x $k] + $sign * [lindex $moves $k]}]
+                set trial_cost [placement_cost [with_placement $base $trial]]
+                if {$trial_cost < $cost} {
+                    set x $trial
+                    set cost $trial_cost
+                    set improved 1
+                }
+            }
+        }
+        if {!$improved} { set moves [lmap move $moves {expr {$move / 2.0}}] }
+    }
+    puts [format "degeneration %.2f: worst law error %.2f dB at vr %s, steps %s dB" $degeneration $cost \
+        [lmap value [lrange $x 0 2] {format %.4f $value}] [lmap value [lrange $x 3 4] {format %.2f $value}]]
+}

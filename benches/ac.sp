@@ -1,0 +1,75 @@
+ac: gain and input match of noon_ladder over VCTRL and trim code
+.include ../spice/noon_ladder.spice
+.include ../spice/fixtures.spice
+.include ../spice/mixer_input.spice
+
+.param percent = 40
+.param code = 4
+.param trim_ohms = 1k
+
+vdd vdd 0 {vdd}
+vfixture vfix 0 1.8
+xdut rfin outp outn vctrl trim2 trim1 trim0 itail vdd 0 noon_ladder
+xmixer outp outn vfix 0 mixer_input
+
+* 50 ohm source port
+vsource source 0 dc 0 ac 1
+rsource source rfin 50
+
+xtail itail vdd tail_source
+xcontrol vctrl vdd control_source fraction={percent / 100}
+xtrim2 trim2 vdd trim_driver level={floor(code / 4)} ohms={trim_ohms}
+xtrim1 trim1 vdd trim_driver level={floor(code / 2) - 2 * floor(code / 4)} ohms={trim_ohms}
+xtrim0 trim0 vdd trim_driver level={code - 2 * floor(code / 2)} ohms={trim_ohms}
+
+.control
+set num_threads=1
+let gain_max_470 = 1e3
+let gain_max_770 = 1e3
+let gain_min_770 = -1e3
+let s11_worst = -1e3
+
+* codes 0, 4 and 7 over VCTRL; a trimmed part may hold any of them
+foreach trim_code 0 4 7
+  alterparam code = $trim_code
+  foreach step 40 45 50 55 60 65 70 75 80
+    alterparam percent = $step
+    reset
+    ac lin 31 470e6 770e6
+    let gain = db((v(outp) - v(outn)) / v(rfin))
+    let s11 = db(2 * v(rfin) / v(source) - 1)
+    let s11_step = vecmax(s11)
+    let gain_470 = gain[0]
+    let gain_770 = gain[30]
+    echo "gain_770_code{$trim_code}_v{$step} = $&gain_770"
+    let s11_worst = max(s11_worst, s11_step)
+    if $step = 40
+      let gain_max_470 = min(gain_max_470, gain_470)
+      let gain_max_770 = min(gain_max_770, gain_770)
+    end
+    if $step = 80
+      let gain_min_770 = max(gain_min_770, gain_770)
+    end
+    destroy all
+  end
+end
+
+* open TRIM pins against code 4, at the middle of the law where VR2 acts
+alterparam code = 4
+alterparam percent = 60
+reset
+ac lin 1 770e6 770e6
+let driven = db((v(outp) - v(outn)) / v(rfin))
+alterparam trim_ohms = 1e12
+reset
+ac lin 1 770e6 770e6
+let open = db((v(outp) - v(outn)) / v(rfin))
+let open_pins_error_db = abs(open - driven)
+
+echo "gain_max_470_db = $&gain_max_470"
+echo "gain_max_770_db = $&gain_max_770"
+echo "gain_min_770_db = $&gain_min_770"
+echo "s11_worst_db = $&s11_worst"
+echo "open_pins_error_db = $&open_pins_error_db"
+.endc
+.end
