@@ -28,6 +28,8 @@ let gain_max_470 = 1e3
 let gain_max_770 = 1e3
 let gain_min_770 = -1e3
 let s11_worst = -1e3
+let driven = 0
+let open = 0
 
 * codes 0, 4 and 7 over VCTRL; a trimmed part may hold any of them
 foreach trim_code 0 4 7

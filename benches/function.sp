@@ -9,7 +9,8 @@ function: the whole LNA in a transient, supply ramp and five VCTRL steps
 .param ramp = 200n
 .param edge = 20n
 
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* the dc values give the settled operating point that T0's bias is checked against
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vfixture vfix 0 1.8
 xdut rfin outp outn vctrl trim2 trim1 trim0 itail vdd 0 noon_ladder
 xmixer outp outn vfix 0 mixer_input
@@ -18,7 +19,7 @@ vsource source 0 dc 0 sin(0 {sqrt(0.4 * 1e-6)} 620e6)
 rsource source rfin 50
 
 xtail itail vdd tail_source
-vcontrol drive 0 pwl(0 0 {ramp} {0.40 * vdd}
+vcontrol drive 0 dc {0.40 * vdd} pwl(0 0 {ramp} {0.40 * vdd}
 + {ramp + hold} {0.40 * vdd} {ramp + hold + edge} {0.50 * vdd}
 + {ramp + 2 * hold} {0.50 * vdd} {ramp + 2 * hold + edge} {0.60 * vdd}
 + {ramp + 3 * hold} {0.60 * vdd} {ramp + 3 * hold + edge} {0.70 * vdd}

@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_CAS0
-W=600
+W=1200
 L=0.15
-nf=150
+nf=300
 mult=1
-ad=87
-pd=643.5
-as=88.16
-ps=652.1
-nrd=0.0004833 nrs=0.0004833
+ad=174
+pd=1287
+as=175.2
+ps=1296
+nrd=0.0002417 nrs=0.0002417
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -22,17 +22,17 @@ C {devices/lab_pin.sym} 20 -30 1 0 {name=l1 lab=OUT}
 C {devices/lab_pin.sym} 20 30 3 0 {name=l2 lab=D0}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VCAS}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-T {vgs 0.85 v at 15 ma, 0.15 v headroom at ss_cold} 30 35 0 0 0.2 0.2 {}
+T {as wide as its input device, 0.15 v headroom at ss_cold} 30 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M_IN0
-W=600
+W=1200
 L=0.15
-nf=150
+nf=300
 mult=1
-ad=87
-pd=643.5
-as=88.16
-ps=652.1
-nrd=0.0004833 nrs=0.0004833
+ad=174
+pd=1287
+as=175.2
+ps=1296
+nrd=0.0002417 nrs=0.0002417
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -41,17 +41,17 @@ C {devices/lab_pin.sym} 20 120 1 0 {name=l5 lab=D0}
 C {devices/lab_pin.sym} 20 180 3 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l7 lab=T0}
 C {devices/lab_pin.sym} 20 150 2 0 {name=l8 lab=VSS}
-T {gm 0.13 s at 12 ma, on/off change 0.4 pf at the input} 30 185 0 0 0.2 0.2 {}
+T {gm 0.17 s at 12 ma; wider buys little noise for more input c} 30 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M_RCAS0
-W=4
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad=1.16
 pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+as=2.32
+ps=17.16
+nrd=0.03625 nrs=0.03625
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -60,17 +60,17 @@ C {devices/lab_pin.sym} 270 -30 1 0 {name=l9 lab=IB0}
 C {devices/lab_pin.sym} 270 30 3 0 {name=l10 lab=RD0}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l11 lab=VCAS}
 C {devices/lab_pin.sym} 270 0 2 0 {name=l12 lab=VSS}
-T {1/150 replica of the cascode} 280 35 0 0 0.2 0.2 {}
+T {1/150 replica of the cascode, two fingers} 280 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=M_RIN0
-W=4
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad=1.16
 pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+as=2.32
+ps=17.16
+nrd=0.03625 nrs=0.03625
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 270 120 1 0 {name=l13 lab=RD0}
 C {devices/lab_pin.sym} 270 180 3 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 230 150 0 0 {name=l15 lab=IB0}
 C {devices/lab_pin.sym} 270 150 2 0 {name=l16 lab=VSS}
-T {1/150 replica, one finger} 280 185 0 0 0.2 0.2 {}
+T {1/150 replica, two fingers} 280 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 450 0 0 0 {name=R_ISO0
 W=0.69
 L=3.13
