@@ -27,10 +27,13 @@ echo "source_ohms = 50"
 foreach trim_code 0 4 7
   alterparam code = $trim_code
   reset
-  noise v(outp,outn) vsource lin 1 770e6 770e6
+  noise v(outp,outn) vsource lin 1 770e6 770e6 1
   setplot noise1
   let density = mean(onoise_spectrum)^2
   echo "noise_out_code{$trim_code} = $&density"
+  if $trim_code = 4
+    print all > noise_contributions.txt
+  end
   ac lin 1 770e6 770e6
   let gain = abs((v(outp) - v(outn)) / v(source))
   echo "source_gain_code{$trim_code} = $&gain"

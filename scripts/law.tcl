@@ -5,15 +5,15 @@ namespace eval law {
 
     # design point, fractions of VDD unless noted
     variable design [dict create \
-        vr {0.4275 0.55 0.6825} \
+        vr {0.428 0.556 0.688} \
         trim_step 0.004 \
         trim_action vr2 \
-        steps_db {15.75 17.0 19.25} \
+        steps_db {15.5 18.2 18.3} \
         pair_n 1.35 \
         degeneration 0.0 \
-        cell_n 1.3 \
+        cell_n 1.52 \
         total_ma 15.0 \
-        ispec_ma {4.0 2.0 2.0 2.0} \
+        ispec_ma {7.0 3.5 3.5 3.5} \
         temp_ref 25.0]
 
     # corners of the specification: vdd, temperature, relative mobility of the cells

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
-# usage: noise_figure.tcl LOG
+# usage: noise_figure.tcl LOG [CONTRIBUTIONS]
 #
 # Reads the lines that the noise bench prints for each trim code K:
 #   noise_out_codeK = output noise density with a noiseless source (V^2/Hz)
 #   source_gain_codeK = |V(OUTP)-V(OUTN)| over the source EMF
 # and source_ohms, and prints the IEEE noise figure of each code, with the
-# source at 290 K, and the worst of them as nf_770_db.
+# source at 290 K, and the worst of them as nf_770_db. CONTRIBUTIONS is the
+# noise plot that ngspice printed (densities in V/rtHz); its five largest
+# devices are printed as shares of the output noise power.
 
 namespace eval noise_figure {
     variable boltzmann 1.380649e-23
@@ -63,14 +65,64 @@ proc noise_figure::figures_db {figures} {
     return $result
 }
 
+# share of the output noise power per device, largest first
+proc noise_figure::contributions {path} {
+    if {![file exists $path]} { fail "noise plot $path does not exist" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set total {}
+    set devices [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} { continue }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} { fail "$path: cannot read '$line'" }
+        if {![string is double -strict $value]} { fail "$path: $name has the value '$value'" }
+        set power [expr {double($value) * double($value)}]
+        set parts [split $name .]
+        if {$name eq "onoise_spectrum"} {
+            set total $power
+        } else {
+            # a MOS total is its own line; a kit resistor has a body and a head line
+            set key {}
+            if {[lindex $parts 0] eq "onoise" && [lindex $parts 1] eq "m" && [string match msky130* [lindex $parts end]]} {
+                set key [join [lrange $parts 2 end-1] .]
+            } elseif {[lindex $parts 0] eq "onoise_r" && ![string match *_thermal $name]} {
+                set key [join [expr {[lindex $parts end] in {rbody rhead} ? [lrange $parts 1 end-1] : [lrange $parts 1 end]}] .]
+            }
+            if {$key ne ""} {
+                if {![dict exists $devices $key]} { dict set devices $key 0.0 }
+                dict set devices $key [expr {[dict get $devices $key] + $power}]
+            }
+        }
+    }
+    if {$total eq "" || $total <= 0.0} { fail "$path has no onoise_spectrum" }
+    if {[dict size $devices] == 0} { fail "$path lists no device" }
+    set shares {}
+    dict for {device power} $devices {
+        lappend shares [list $device [expr {100.0 * $power / $total}]]
+    }
+    return [lsort -real -decreasing -index 1 $shares]
+}
+
 proc noise_figure::main {arguments} {
-    if {[llength $arguments] != 1} {
-        puts stderr "usage: noise_figure.tcl LOG"
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        puts stderr "usage: noise_figure.tcl LOG \[CONTRIBUTIONS\]"
         return 2
     }
     if {[catch {figures_db [read_figures [lindex $arguments 0]]} result]} {
         puts stderr "noise_figure: $result"
         return 1
+    }
+    if {[llength $arguments] == 2} {
+        if {[catch {contributions [lindex $arguments 1]} shares]} {
+            puts stderr "noise_figure: $shares"
+            return 1
+        }
+        foreach share [lrange $shares 0 4] {
+            lassign $share device percent
+            regsub {^xdut\.} $device {} device
+            puts [format "noise_share_%s = %.1f" [string map {. _} $device] $percent]
+        }
     }
     set worst -1e9
     dict for {code value} $result {

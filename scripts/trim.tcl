@@ -12,8 +12,8 @@
 namespace eval trim {
     # from scripts/law_report.tcl: VR2 moves 0.004 VDD per code step, which
     # raises the middle gain against the chord by this much
-    variable sensitivity_db 0.655
-    variable bow_target_db -0.78
+    variable sensitivity_db 0.742
+    variable bow_target_db -0.277
     variable lowest_code 0
     variable highest_code 7
 }

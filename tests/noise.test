@@ -63,3 +63,31 @@ foreach {name file} {
 test noise-command-fails {the command exits non-zero on a garbled log} {
     catch {exec tclsh [file join $root scripts noise_figure.tcl] [file join $root tests cases nf_garbled.log]}
 } 1
+
+# shares of the output noise power from the noise plot
+proc shares_of {name} {
+    set result {}
+    foreach share [noise_figure::contributions [file join $::root tests cases $name]] {
+        lappend result [lindex $share 0] [format %.2f [lindex $share 1]]
+    }
+    return $result
+}
+test noise-shares {device totals and resistor body plus head, largest first} {
+    shares_of noise_plot.txt
+} {xdut.rcoil 36.00 xdut.xa.xm1 30.25 xdut.xb.xr1 25.00}
+test noise-shares-order {the same shares from the lines in the other order} {
+    shares_of noise_plot_reversed.txt
+} {xdut.rcoil 36.00 xdut.xa.xm1 30.25 xdut.xb.xr1 25.00}
+foreach {name file} {
+    plot-missing   no_such_plot.txt
+    plot-garbled   noise_plot_garbled.txt
+    plot-no-total  noise_plot_no_total.txt
+    plot-stray     noise_plot_stray_line.txt
+} {
+    test noise-rejects-$name "a $name noise plot is refused" -body {
+        noise_figure::contributions [file join $root tests cases $file]
+    } -returnCodes error -errorCode {NOISE INPUT} -match glob -result *
+}
+test noise-command-shares {the command prints the largest shares} {
+    exec tclsh [file join $root scripts noise_figure.tcl] [file join $root tests cases nf_worst_high_code.log] [file join $root tests cases noise_plot.txt]
+} "noise_share_rcoil = 36.0\nnoise_share_xa_xm1 = 30.2\nnoise_share_xb_xr1 = 25.0\nnf_770_db_code0 = 3.010\nnf_770_db_code7 = 6.021\nnf_770_db = 6.021"
