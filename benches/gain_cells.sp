@@ -1,34 +1,17 @@
-gain_cells block bench: ladder, gain cells and cascode bias at the nominal steering split
+gain_cells block bench: ladder, gain cells and cascode bias fed by the steering
 
-.param vc=0.40
-.param width=0.0216 vr1=0.43 vr2=0.56 vr3=0.69
-.func sig(x) {1/(1+exp(-x))}
-.func frac0(v) {sig((vr1-v)/width)}
-.func frac1(v) {sig((v-vr1)/width)*sig((vr2-v)/width)}
-.func frac2(v) {sig((v-vr1)/width)*sig((v-vr2)/width)*sig((vr3-v)/width)}
-.func frac3(v) {sig((v-vr1)/width)*sig((v-vr2)/width)*sig((v-vr3)/width)}
+.include ../spice/fixtures.spice
 
-* bench split in place of the steering block, one pfet mirror per cell
-.subckt split_source IB0 IB1 IB2 IB3 VDD VSS
-i0 g0 VSS {100u*frac0(vc)}
-i1 g1 VSS {100u*frac1(vc)}
-i2 g2 VSS {100u*frac2(vc)}
-i3 g3 VSS {100u*frac3(vc)}
-xd0 g0 g0 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xd1 g1 g1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xd2 g2 g2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xd3 g3 g3 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xo0 IB0 g0 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xo1 IB1 g1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xo2 IB2 g2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xo3 IB3 g3 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-.ends
+.param percent = 40
 
 vdd vdd 0 {vdd}
 
-* reference diode, a copy of the one in the steering block
-iref vdd vbn 100u
-xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* steering with the bench reference, control and code 4
+xtail itail vdd tail_source
+xcontrol vctrl vdd control_source fraction={percent / 100}
+xtrim2 trim2 vdd trim_driver level=1
+xtrim1 trim1 vdd trim_driver level=0
+xtrim0 trim0 vdd trim_driver level=0
 
 * input: 50 ohm source, termination and the 32 nH coil of Q 15
 vsrc src 0 dc 0 ac 0
@@ -37,7 +20,7 @@ xterm rfin 0 termination
 lcoil rfin coil 32n
 rcoil coil 0 8.04
 
-xsteer ib0s ib1s ib2s ib3s vdd 0 split_source
+xsteer vctrl trim2 trim1 trim0 itail vbn ib0s ib1s ib2s ib3s vdd 0 steering
 vm0 ib0s ib0 0
 vm1 ib1s ib1 0
 vm2 ib2s ib2 0
@@ -54,8 +37,7 @@ cbuf out 0 1p
 set num_threads=1
 let margin = 10
 foreach step 40 45 50 55 60 65 70 75 80
-  let vcv = $step / 100
-  alterparam vc = $&vcv
+  alterparam percent = $step
   reset
   op
   let ib = vector(4)

@@ -18,8 +18,10 @@ proc trim_bench::environment {name} {
     return $::env($name)
 }
 
-# one ngspice deck: the op at 25 C and 1.8 V prints the probe's threshold,
-# then the gain at 770 MHz at each step, at the given temperature and supply
+# one ngspice deck: the op at 25 C, 1.8 V and code 4 prints the probe's
+# threshold, then the gain at 770 MHz at each step, at the given code,
+# temperature and supply. Every run's op is the same, so the threshold shows
+# whether the runs share the mismatch draw.
 proc trim_bench::write_deck {path header netlist code temperature supply steps} {
     variable probe
     set root $::root
@@ -30,9 +32,9 @@ proc trim_bench::write_deck {path header netlist code temperature supply steps} 
     foreach file {noon_ladder.spice fixtures.spice mixer_input.spice} {
         puts $channel ".include [file join $root spice $file]"
     }
-    puts $channel [string map [list @CODE@ $code] {
+    puts $channel {
 .param percent = 50
-.param code = @CODE@
+.param code = 4
 .param supply = 1.8
 vdd vdd 0 {supply}
 vfixture vfix 0 1.8
@@ -45,7 +47,7 @@ xcontrol vctrl vdd control_source fraction={percent / 100}
 xtrim2 trim2 vdd trim_driver level={floor(code / 4)}
 xtrim1 trim1 vdd trim_driver level={floor(code / 2) - 2 * floor(code / 4)}
 xtrim0 trim0 vdd trim_driver level={code - 2 * floor(code / 2)}
-}]
+}
     puts $channel ".control"
     puts $channel "set num_threads=1"
     puts $channel "option temp = 25"
@@ -55,6 +57,7 @@ xtrim0 trim0 vdd trim_driver level={code - 2 * floor(code / 2)}
     puts $channel "destroy all"
     puts $channel "option temp = $temperature"
     puts $channel "alterparam supply = $supply"
+    puts $channel "alterparam code = $code"
     foreach step $steps {
         puts $channel "alterparam percent = $step"
         puts $channel "reset"
