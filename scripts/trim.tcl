@@ -10,10 +10,11 @@
 # Lines starting with # are ignored.
 
 namespace eval trim {
-    # from scripts/law_report.tcl: VR2 moves 0.004 VDD per code step, which
-    # raises the middle gain against the chord by this much
-    variable sensitivity_db 0.742
-    variable bow_target_db -0.277
+    # from the code sweep of the transistor circuit at tt: VR2 moves 0.004 VDD
+    # per code, which raises the middle gain against the chord by this much,
+    # and the straightest law has this bow
+    variable sensitivity_db 0.75
+    variable bow_target_db 3.92
     variable lowest_code 0
     variable highest_code 7
 }

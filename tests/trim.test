@@ -49,7 +49,7 @@ test trim-measured-code {the move is counted from the code that was measured} {
 test trim-bow-value {bow of the example file} {
     lassign [trim::read_gains [file join $root tests cases trim_two_steps_high.txt]] code points
     format %.3f [trim::bow $points]
-} 1.207
+} 5.420
 
 # malformed files
 foreach {name file} {
@@ -78,4 +78,4 @@ test trim-command-fails {the command exits non-zero on a malformed file} {
 } {1 1}
 test trim-command-prints {the command prints the code} {
     exec tclsh [file join $root scripts trim.tcl] [file join $root tests cases trim_two_steps_low.txt]
-} "bow = -1.761\ncode = 6"
+} "bow = 2.420\ncode = 6"

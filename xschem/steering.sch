@@ -300,16 +300,16 @@ C {devices/lab_pin.sym} 700 230 2 0 {name=l70 lab=vr1,da[106:0]}
 C {devices/lab_pin.sym} 700 290 2 0 {name=l71 lab=da[106:0],VSS}
 C {devices/lab_pin.sym} 680 260 0 0 {name=l72 lab=VSS}
 T {108 units, vr1 = 0.430 vdd} 660 305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 700 60 0 0 {name=RB[27:0]
+C {sky130_fd_pr/res_high_po.sym} 700 60 0 0 {name=RB[29:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 30 2 0 {name=l73 lab=t0,db[26:0]}
-C {devices/lab_pin.sym} 700 90 2 0 {name=l74 lab=db[26:0],vr1}
+C {devices/lab_pin.sym} 700 30 2 0 {name=l73 lab=t0,db[28:0]}
+C {devices/lab_pin.sym} 700 90 2 0 {name=l74 lab=db[28:0],vr1}
 C {devices/lab_pin.sym} 680 60 0 0 {name=l75 lab=VSS}
-T {28 units} 660 105 0 0 0.15 0.15 {}
+T {30 units} 660 105 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 700 -140 0 0 {name=RT[6:0]
 W=5.73
 L=3.75
@@ -319,17 +319,17 @@ mult=1}
 C {devices/lab_pin.sym} 700 -170 2 0 {name=l76 lab=t7,t6,t5,t4,t3,t2,t1}
 C {devices/lab_pin.sym} 700 -110 2 0 {name=l77 lab=t6,t5,t4,t3,t2,t1,t0}
 C {devices/lab_pin.sym} 680 -140 0 0 {name=l78 lab=VSS}
-T {taps 136 to 143, code 4 = 0.558 vdd} 660 -95 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -340 0 0 {name=RC[24:0]
+T {taps 138 to 145, code 4 = 0.566 vdd} 660 -95 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -340 0 0 {name=RC[22:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 -370 2 0 {name=l79 lab=vr3,dc[23:0]}
-C {devices/lab_pin.sym} 700 -310 2 0 {name=l80 lab=dc[23:0],t7}
+C {devices/lab_pin.sym} 700 -370 2 0 {name=l79 lab=vr3,dc[21:0]}
+C {devices/lab_pin.sym} 700 -310 2 0 {name=l80 lab=dc[21:0],t7}
 C {devices/lab_pin.sym} 680 -340 0 0 {name=l81 lab=VSS}
-T {25 units} 660 -295 0 0 0.15 0.15 {}
+T {23 units} 660 -295 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 700 -540 0 0 {name=RD[82:0]
 W=5.73
 L=3.75

@@ -1,0 +1,19 @@
+# Gain-law error above 2 dB on the transistors
+
+The `trim` bench reads 2.7 to 4.0 dB of law error after trim over ten mismatch samples at each corner, against the 2 dB limit, and 2.3 to 4.1 dB before trim. The law calculation (doc/notes/law-calculation.md) had predicted 1.4 to 1.6 dB of structural error before mismatch.
+
+## Cause
+
+The ends of the law are pinned by the two rules of the steering. Cell 0 must carry about 80 % of the tail at VCTRL_MIN, which holds VR1 at 0.430 VDD, and cell 2 must carry at most 1 % at VCTRL_MAX at every corner. The transistor pairs are wider than n kT/q with n = 1.35 at 85 C (40 to 48 mV per e-fold), so the 1 % rule at ss_hot holds VR3 at 0.669 VDD instead of the 0.688 VDD of the calculation. At tt cell 2 is then fully off above about 0.75 VDD and the gain is flat over the last 0.05 VDD, which bends the law at the low-gain end. The cell 1 hold-off, which is gated by IB3, takes up to 40 % of cell 1's current near 0.65 VDD and adds about 0.5 dB. Replica and pair mismatch spreads the error by about 1.2 dB between samples.
+
+## Attempts
+
+| attempt | change | law error, worst corner | run |
+|---|---|---|---|
+| 1 | switch points 0.4275, 0.55, 0.6825 VDD, equal 17.5 dB steps | 3.2 to 4.3 dB at tt | `trim` at tt with a bench stand-in for the steering (logistic currents into pfet mirrors) |
+| 2 | ladder steps 15.5, 18.2, 18.3 dB from the calculation with the measured cell gm | 2.3 to 2.9 dB at tt | the same stand-in |
+| 3 | steering schematic, VR1, VR2, VR3 at 0.430, 0.558, 0.669 VDD | 4.7 dB at ff_hot after trim, 4.3 dB before | `signoff run`, schematic |
+| 4 | search of VR1 and VR2 with VR3 held by the 1 % rule, at code 4 without mismatch | 3.4 dB at best; VR3 at 0.701 VDD gives 2.7 dB but breaks the 1 % rule and leaves 0.7 dB on gain_min_770 at ss_cold | scratch runs of the four corners |
+| 5 | VR2 moved up two codes so that code 4 is the straightest, trim constants taken from the transistor code sweep | 4.0 dB at ss_cold after trim, 4.1 dB before | `signoff sim ... trim` at the four corners |
+
+Attempt 5 is kept. The row stays open. What is left to try is a steering whose transition width does not grow with temperature at the top pair (pair 3 alone may carry degeneration in both legs, since its VCTRL leg feeds no later pair), a cell 1 hold-off with a threshold instead of a ratio, and replicas drawn larger for matching.
