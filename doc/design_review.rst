@@ -23,8 +23,9 @@ any of them.
        the tail. Tap 2 is 16 dB hotter than tap 3 and the minimum gain is -20 to
        -24 dB against -27 dB.
      - serious
-     - Switch points moved down (0.4275, 0.55 and 0.6825 VDD). Cell 2 carries
-       at most 1 % of the tail at VCTRL_MAX. The ladder spans about 52 dB.
+     - Switch points moved down (0.430, 0.566 and 0.669 VDD at code 4). Cell 2
+       carries at most 1 % of the tail at VCTRL_MAX at every code. The ladder
+       spans about 52 dB.
      - ``ac`` gain_min_770_db at every corner. ``steering`` prints
        ib2_frac_max, held by the row cell2_share_at_max.
    * - 2
@@ -45,7 +46,8 @@ any of them.
      - serious
      - The law calculation compared plain pairs with source degeneration in the
        reference legs. Degeneration made the law worse in every placement tried,
-       so the pairs are plain and the drift is carried in the law budget.
+       so the pairs are plain and the drift is carried in the law budget. The
+       law row is still open (doc/notes/law-error.md).
      - ``trim`` at ss_cold and ss_hot with the code chosen at 25 C.
    * - 4
      - T0 charges C_IN and its own capacitance (about 27 pF) through R_ISO. With

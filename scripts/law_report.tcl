@@ -122,9 +122,9 @@ proc with_placement {params x} {
     return [dict replace $params vr [list $vr1 $vr2 $vr3] steps_db [list $step1 $step2 [expr {52.0 - $step1 - $step2}]]]
 }
 
-puts "\nbest placement for each degeneration (drop across the reference resistor at the full tail, fraction of VDD)"
-foreach degeneration {0.0 0.02 0.04} {
-    set base [dict replace $params degeneration $degeneration]
+puts "\nbest placement for each pair: degeneration is the drop across the reference resistor at the full tail (fraction of VDD), n the pairs' slope factor"
+foreach {degeneration pair_n} {0.0 1.35 0.02 1.35 0.04 1.35 0.0 1.6 0.0 1.9} {
+    set base [dict replace $params degeneration $degeneration pair_n $pair_n]
     set x {0.43 0.56 0.69 17.5 17.5}
     set moves {0.01 0.01 0.01 1.0 1.0}
     set cost [placement_cost [with_placement $base $x]]
@@ -144,6 +144,6 @@ foreach degeneration {0.0 0.02 0.04} {
         }
         if {!$improved} { set moves [lmap move $moves {expr {$move / 2.0}}] }
     }
-    puts [format "degeneration %.2f: worst law error %.2f dB at vr %s, steps %s dB" $degeneration $cost \
+    puts [format "degeneration %.2f, n %.2f: worst law error %.2f dB at vr %s, steps %s dB" $degeneration $pair_n $cost \
         [lmap value [lrange $x 0 2] {format %.4f $value}] [lmap value [lrange $x 3 4] {format %.2f $value}]]
 }
