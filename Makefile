@@ -36,7 +36,14 @@ $(LVS_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  -o $(LVS_DIR) -N $*.spice $< >$(LVS_DIR)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "LVS netlist of $* is missing its subcircuit"; exit 1; }
 
-bench: $(BENCHES:%=bench-%)
+# every bench runs; a missed row or a failed run is listed at the end and fails the target
+bench: netlist
+	@test -n "$(CORNER_NAME)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): use tt, ss with TEMP=-30 or 85, or ff"; exit 1; }
+	@missed=""; \
+	for name in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$name --corner $(CORNER_NAME) || missed="$$missed $$name"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "benches with a missed row or a failed run at $(CORNER_NAME):$$missed"; exit 1; fi
 
 $(BENCHES:%=bench-%): bench-%: netlist
 	@test -n "$(CORNER_NAME)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): use tt, ss with TEMP=-30 or 85, or ff"; exit 1; }

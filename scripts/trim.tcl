@@ -9,6 +9,8 @@
 # The first column is VCTRL as a fraction of VDD, the second the gain in dB.
 # Lines starting with # are ignored.
 
+source [file join [file dirname [file normalize [info script]]] law.tcl]
+
 namespace eval trim {
     # from the code sweep of the transistor circuit at tt: VR2 moves 0.004 VDD
     # per code, which raises the middle gain against the chord by this much,
@@ -70,21 +72,12 @@ proc trim::read_gains {path} {
     return [list $code $points]
 }
 
-# middle gain above the chord through the outer two
-proc trim::bow {points} {
-    lassign $points first middle last
-    lassign $first x1 y1
-    lassign $middle x2 y2
-    lassign $last x3 y3
-    return [expr {$y2 - ($y1 + ($y3 - $y1) * ($x2 - $x1) / ($x3 - $x1))}]
-}
-
 proc trim::best_code {code points} {
     variable sensitivity_db
     variable bow_target_db
     variable lowest_code
     variable highest_code
-    set step [expr {round(($bow_target_db - [bow $points]) / $sensitivity_db)}]
+    set step [expr {round(($bow_target_db - [law::bow $points]) / $sensitivity_db)}]
     return [expr {max($lowest_code, min($highest_code, $code + $step))}]
 }
 
@@ -98,7 +91,7 @@ proc trim::main {arguments} {
         return 1
     }
     lassign $result code points
-    puts [format "bow = %.3f" [bow $points]]
+    puts [format "bow = %.3f" [law::bow $points]]
     puts "code = [best_code $code $points]"
     return 0
 }

@@ -48,7 +48,7 @@ test trim-measured-code {the move is counted from the code that was measured} {
 } 6
 test trim-bow-value {bow of the example file} {
     lassign [trim::read_gains [file join $root tests cases trim_two_steps_high.txt]] code points
-    format %.3f [trim::bow $points]
+    format %.3f [law::bow $points]
 } 5.420
 
 # malformed files

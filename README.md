@@ -81,7 +81,7 @@ The external coil resonates the input capacitance at 600 MHz. The mixer-input fi
 |---|---|
 | `make netlist` | netlists every leaf cell |
 | `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law fit, trim bench parsing); the last line reads `N passed, N failed` |
-| `make bench CORNER=tt` | every bench of the whole LNA at one corner; `CORNER=ss TEMP=-30` is slow and cold, `CORNER=ss TEMP=85` slow and hot, `CORNER=ff` fast and hot |
+| `make bench CORNER=tt` | every bench of the whole LNA at one corner, through `signoff sim`; `CORNER=ss TEMP=-30` is slow and cold, `CORNER=ss TEMP=85` slow and hot, `CORNER=ff` fast and hot. Every bench runs, and the last line lists those with a missed row or a failed run, which makes the target fail |
 | `make bench-ac CORNER=tt` | one bench at one corner |
 | `make trim GAINS=file` | prints the trim code for a part from three measured gains |
 | `make law` | the gain-law calculation behind the switch points and the trim (doc/notes/law-calculation.md) |

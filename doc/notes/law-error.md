@@ -1,6 +1,6 @@
 # Gain-law error above 2 dB on the transistors
 
-The `trim` bench reads 2.7 to 4.0 dB of law error after trim over ten mismatch samples at each corner, against the 2 dB limit, and 2.3 to 4.1 dB before trim. The law calculation (doc/notes/law-calculation.md) had predicted 1.4 to 1.6 dB of structural error before mismatch.
+The `trim` bench reads 2.4 to 4.0 dB of law error after trim over ten mismatch samples at each corner, against the 2 dB limit, and 2.3 to 4.1 dB before trim. The law calculation (doc/notes/law-calculation.md) had predicted 1.4 to 1.6 dB of structural error before mismatch.
 
 ## Cause
 
