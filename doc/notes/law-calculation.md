@@ -4,7 +4,7 @@ The switch points, the transition width of the steering pairs, the ladder steps 
 
 ## Equations
 
-Pair k splits its incoming current with a logistic share on its VCTRL side, s = 1 / (1 + exp(-(VCTRL - VRk) / w)), where w = n kT/q / VDD with n = 1.35 for the pairs. With reference-leg degeneration the share solves VCTRL - VRk = w ln(s / (1 - s)) + (1 - s) D, where D is the drop across the reference resistor at the full incoming current. The VCTRL legs carry no resistor, so the stacked pairs see no extra drop from the later pairs' current. Cell k carries 15 mA times its share, and its gm follows the EKV interpolation gm = I / (n Ut (0.5 + sqrt(0.25 + I/Ispec))). The cell parameters were fitted to a DC sweep of the drawn cell devices at tt (nfet_01v8, L = 0.15 um, drain at 0.35 V): n = 1.52, Ispec = 7 mA for cell 0 (1200 um) and 3.5 mA for cells 1 to 3 (600 um), scaled with mobility and the square of temperature. Tap k is the product of the ladder steps before it. The gain is the sum of tap times gm, in dB. The law error is the largest deviation of 17 gains from VCTRL_MIN to VCTRL_MAX from their least-squares line.
+Pair k splits its incoming current with a logistic share on its VCTRL side, s = 1 / (1 + exp(-(VCTRL - VRk) / w)), where w = n kT/q / VDD with n = 1.35 for the pairs. With reference-leg degeneration the share solves VCTRL - VRk = w ln(s / (1 - s)) + (1 - s) D, where D is the drop across the reference resistor at the full incoming current. The VCTRL legs carry no resistor, so the stacked pairs see no extra drop from the later pairs' current. Cell k carries 15 mA times its share, and its gm follows the EKV interpolation gm = I / (n Ut (0.5 + sqrt(0.25 + I/Ispec))). The cell parameters were fitted by hand to one DC sweep of the schematic's cell input devices at tt in ngspice (nfet_01v8, L = 0.15 um, drain at 0.35 V, a working deck that is not kept): n = 1.52, Ispec = 7 mA for cell 0 (1200 um) and 3.5 mA for cells 1 to 3 (600 um), scaled with mobility and the square of temperature. Tap k is the product of the ladder steps before it. The gain is the sum of tap times gm, in dB. The law error is the largest deviation of 17 gains from VCTRL_MIN to VCTRL_MAX from their least-squares line.
 
 The corners are those of the specification. The cell mobility is 1.12 at ss_cold, 0.72 at ss_hot and 0.86 at ff_hot, relative to tt.
 
