@@ -18,7 +18,7 @@ CORNER_NAME := $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNE
   $(if $(filter ss,$(CORNER)),$(if $(filter -30,$(TEMP)),ss_cold,$(if $(filter 85,$(TEMP)),ss_hot,)),\
   $(if $(filter ff,$(CORNER)),ff_hot,))))
 
-.PHONY: netlist bench $(BENCHES:%=bench-%) trim test check signoff law clean
+.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean
 
 netlist: $(NETLISTS) $(LVS_NETLISTS)
 
@@ -37,17 +37,18 @@ $(LVS_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "LVS netlist of $* is missing its subcircuit"; exit 1; }
 
 # every bench runs; a missed row or a failed run is listed at the end and fails the target
-bench: netlist
-	@test -n "$(CORNER_NAME)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): use tt, ss with TEMP=-30 or 85, or ff"; exit 1; }
+bench: netlist corner
 	@missed=""; \
 	for name in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$name --corner $(CORNER_NAME) || missed="$$missed $$name"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "benches with a missed row or a failed run at $(CORNER_NAME):$$missed"; exit 1; fi
 
-$(BENCHES:%=bench-%): bench-%: netlist
-	@test -n "$(CORNER_NAME)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): use tt, ss with TEMP=-30 or 85, or ff"; exit 1; }
+$(BENCHES:%=bench-%): bench-%: netlist corner
 	signoff sim $(CONFIG) $* --corner $(CORNER_NAME)
+
+corner:
+	@test -n "$(CORNER_NAME)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): use tt, ss with TEMP=-30 or 85, or ff"; exit 1; }
 
 trim:
 	@test -n "$(GAINS)" || { echo "usage: make trim GAINS=file"; exit 2; }

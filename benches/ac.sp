@@ -18,9 +18,7 @@ rsource source rfin 50
 
 xtail itail vdd tail_source
 xcontrol vctrl vdd control_source fraction={percent / 100}
-xtrim2 trim2 vdd trim_driver level={floor(code / 4)} ohms={trim_ohms}
-xtrim1 trim1 vdd trim_driver level={floor(code / 2) - 2 * floor(code / 4)} ohms={trim_ohms}
-xtrim0 trim0 vdd trim_driver level={code - 2 * floor(code / 2)} ohms={trim_ohms}
+xtrim trim2 trim1 trim0 vdd trim_drivers code={code} ohms={trim_ohms}
 
 .control
 set num_threads=1

@@ -26,9 +26,7 @@ vcontrol drive 0 dc {0.40 * vdd} pwl(0 0 {ramp} {0.40 * vdd}
 + {ramp + 4 * hold} {0.70 * vdd} {ramp + 4 * hold + edge} {0.80 * vdd})
 rcontrol drive vctrl 1k
 ccontrol vctrl 0 0.5p
-xtrim2 trim2 vdd trim_driver level=1
-xtrim1 trim1 vdd trim_driver level=0
-xtrim0 trim0 vdd trim_driver level=0
+xtrim trim2 trim1 trim0 vdd trim_drivers code=4
 
 .control
 set num_threads=1

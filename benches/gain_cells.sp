@@ -9,9 +9,7 @@ vdd vdd 0 {vdd}
 * steering with the bench reference, control and code 4
 xtail itail vdd tail_source
 xcontrol vctrl vdd control_source fraction={percent / 100}
-xtrim2 trim2 vdd trim_driver level=1
-xtrim1 trim1 vdd trim_driver level=0
-xtrim0 trim0 vdd trim_driver level=0
+xtrim trim2 trim1 trim0 vdd trim_drivers code=4
 
 * input: 50 ohm source, termination and the 32 nH coil of Q 15
 vsrc src 0 dc 0 ac 0

@@ -17,9 +17,7 @@ rsource source rfin 50 noisy=0
 
 xtail itail vdd tail_source
 xcontrol vctrl vdd control_source fraction=0.40
-xtrim2 trim2 vdd trim_driver level={floor(code / 4)}
-xtrim1 trim1 vdd trim_driver level={floor(code / 2) - 2 * floor(code / 4)}
-xtrim0 trim0 vdd trim_driver level={code - 2 * floor(code / 2)}
+xtrim trim2 trim1 trim0 vdd trim_drivers code={code}
 
 .control
 set num_threads=1

@@ -16,9 +16,7 @@ rsource source rfin 50
 
 xtail itail vdd tail_source
 xcontrol vctrl vdd control_source fraction=0.80
-xtrim2 trim2 vdd trim_driver level=1
-xtrim1 trim1 vdd trim_driver level=0
-xtrim0 trim0 vdd trim_driver level=0
+xtrim trim2 trim1 trim0 vdd trim_drivers code=4
 
 .control
 set num_threads=1

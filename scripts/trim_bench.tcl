@@ -44,9 +44,7 @@ vsource source 0 dc 0 ac 1
 rsource source rfin 50
 xtail itail vdd tail_source
 xcontrol vctrl vdd control_source fraction={percent / 100}
-xtrim2 trim2 vdd trim_driver level={floor(code / 4)}
-xtrim1 trim1 vdd trim_driver level={floor(code / 2) - 2 * floor(code / 4)}
-xtrim0 trim0 vdd trim_driver level={code - 2 * floor(code / 2)}
+xtrim trim2 trim1 trim0 vdd trim_drivers code={code}
 }
     puts $channel ".control"
     puts $channel "set num_threads=1"

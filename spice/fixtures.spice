@@ -13,9 +13,16 @@ rout drive VCTRL 1k
 cpin VCTRL 0 0.5p
 .ends
 
-* static CMOS trim bit powered from the supply, so it ramps with it
-.subckt trim_driver PIN VSUP level=0 ohms=1k
-edrive drive 0 VSUP 0 {level}
-rout drive PIN {ohms}
-cpin PIN 0 0.5p
+* static CMOS trim code powered from the supply, so its bits ramp with it;
+* a large ohms leaves the pins open
+.subckt trim_drivers TRIM2 TRIM1 TRIM0 VSUP code=4 ohms=1k
+edrive2 drive2 0 VSUP 0 {floor(code / 4)}
+edrive1 drive1 0 VSUP 0 {floor(code / 2) - 2 * floor(code / 4)}
+edrive0 drive0 0 VSUP 0 {code - 2 * floor(code / 2)}
+rout2 drive2 TRIM2 {ohms}
+rout1 drive1 TRIM1 {ohms}
+rout0 drive0 TRIM0 {ohms}
+cpin2 TRIM2 0 0.5p
+cpin1 TRIM1 0 0.5p
+cpin0 TRIM0 0 0.5p
 .ends

@@ -158,3 +158,4 @@ lvs_ignore=open}
 C {devices/lab_pin.sym} 950 -330 0 0 {name=l37 lab=OUTN}
 C {devices/lab_pin.sym} 950 -270 0 0 {name=l38 lab=VSS}
 T {wire estimate, 150 um to the mixers} 820 -250 0 0 0.2 0.2 {}
+T {wire estimate, as CWP} 970 -250 0 0 0.2 0.2 {}

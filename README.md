@@ -108,4 +108,4 @@ Tools needed: ngspice, xschem, signoff, tclsh 8.6 with tcltest, GNU make, and th
 
 ## Not built yet
 
-The drawn core (ladder, gain cells and steering in Magic, with DRC, LVS and extraction), the real-number SystemVerilog model and its agreement row, `make agc`, `make datasheet` and the planted faults are not built yet. Each stands in `signoff/pending`.
+The drawn core (ladder, gain cells and steering in Magic, with DRC, LVS and extraction), the real-number SystemVerilog model and its agreement row, `make agc`, `make datasheet` and the planted faults (two in circuits, one in the layout) are not built yet. Each stands in `signoff/pending`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
