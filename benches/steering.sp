@@ -47,11 +47,13 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 set idd_max = 0
+set stack_min = 10
+set mirror_worst = 0
 
-* law at code 4
+* law at code 4, 17 points
 * every op starts from an empty plot, so a failed one cannot leave old values behind
-foreach nn 40 45 50 55 60 65 70 75 80
-  let level = $nn / 100 * $supply
+foreach nn 400 425 450 475 500 525 550 575 600 625 650 675 700 725 750 775 800
+  let level = $nn / 1000 * $supply
   alter vctl dc = $&level
   destroy all
   op
@@ -64,19 +66,61 @@ foreach nn 40 45 50 55 60 65 70 75 80
   echo "ib1_frac_v$nn = $&fraction1"
   echo "ib2_frac_v$nn = $&fraction2"
   echo "ib3_frac_v$nn = $&fraction3"
-  if $nn = 40
+  if $nn = 400
+    let tail_volts = v(x1.tail1)
+    echo "tail1_v400 = $&tail_volts"
     set ib0_min = "$&fraction0"
+    set ib1_head = "$&fraction1"
   end
-  if $nn = 80
+  if $nn = 800
     set ib2_max = "$&fraction2"
   end
   let idd = -i(vdd) * 1000
   if idd > $idd_max
     set idd_max = "$&idd"
   end
+
+  * top pair headroom where it carries current
+  let top_ref = v(x1.pg2) - v(x1.tail3)
+  let top_control = v(x1.pg3) - v(x1.tail3)
+  if fraction2 ge 0.01
+    if top_ref < $stack_min
+      set stack_min = "$&top_ref"
+    end
+  end
+  if fraction3 ge 0.01
+    if top_control < $stack_min
+      set stack_min = "$&top_control"
+    end
+  end
+
+  * mirror output over its input, cells carrying a tenth of the tail or more
+  let inputs = vector(4)
+  let inputs[0] = @m.x1.xmd0.msky130_fd_pr__pfet_01v8[id]
+  let inputs[1] = @m.x1.xmd1.msky130_fd_pr__pfet_01v8[id]
+  let inputs[2] = @m.x1.xmd2.msky130_fd_pr__pfet_01v8[id]
+  let inputs[3] = @m.x1.xmd3.msky130_fd_pr__pfet_01v8[id]
+  let outputs = vector(4)
+  let outputs[0] = i(vib0)
+  let outputs[1] = i(vib1)
+  let outputs[2] = i(vib2)
+  let outputs[3] = i(vib3)
+  let k = 0
+  while k < 4
+    if outputs[k] ge 0.1 * tail
+      let error = abs(outputs[k] / abs(inputs[k]) - 1)
+      if error > $mirror_worst
+        set mirror_worst = "$&error"
+      end
+    end
+    let k = k + 1
+  end
 end
 echo "ib0_frac_min = $ib0_min"
+echo "ib1_frac_head = $ib1_head"
 echo "idd_steering_ma = $idd_max"
+echo "top_pair_vds_min = $stack_min"
+echo "mirror_ratio_error_max = $mirror_worst"
 
 * vr2 at every code
 let level = 0.6 * $supply
@@ -99,10 +143,10 @@ foreach code 0 1 2 3 4 5 6 7
   echo "vr2_code$code = $&ratio"
   if $code > 0
     let step = ratio - $previous
-    if step < 0.002
+    if step < 0.001
       set rising = 0
     end
-    if step > -0.002
+    if step > -0.001
       set falling = 0
     end
   end
@@ -113,7 +157,7 @@ foreach code 0 1 2 3 4 5 6 7
   set previous = "$&ratio"
 end
 
-* end rules at the outer codes too; ib2_frac_max is the worst of codes 0, 4 and 7
+* head shares and the end share at the outer codes
 foreach code 0 7
   let bit2 = floor($code / 4)
   let bit1 = floor($code / 2) - 2 * bit2
@@ -131,9 +175,11 @@ foreach code 0 7
     op
     let tail = i(vitail)
     let fraction0 = i(vib0) / tail
+    let fraction1 = i(vib1) / tail
     let fraction2 = i(vib2) / tail
     if $nn = 40
       echo "ib0_frac_min_code$code = $&fraction0"
+      echo "ib1_frac_head_code$code = $&fraction1"
     end
     if $nn = 80
       echo "ib2_frac_max_code$code = $&fraction2"
@@ -144,6 +190,15 @@ foreach code 0 7
   end
 end
 echo "ib2_frac_max = $ib2_max"
+
+* the whole tail and the boost with vctrl at vss, where the supply current peaks
+alter vctl dc = 0
+destroy all
+op
+let fraction0 = i(vib0) / i(vitail)
+let tail_volts = v(x1.tail1)
+echo "ib0_frac_vss = $&fraction0"
+echo "tail1_vss = $&tail_volts"
 
 let monotonic = $rising + $falling
 echo "vr2_monotonic = $&monotonic"

@@ -153,3 +153,118 @@ any of them.
      - The pairs carry no degeneration. Where degeneration is used it goes only
        in the reference legs, and the law calculation models it there.
      - ``steering`` prints every IBk/ITAIL across VCTRL at every corner.
+   * - 18
+     - The first cut's pairs switch over about 0.023 VDD against a spacing of
+       0.13 VDD, so the gain falls in steps with a plateau where one cell
+       carries the whole tail (7.3, 3.9, 2.7 and 1.1 dB from 0.50 to 0.575 VDD
+       at tt). The interior points alone deviate 2.75 dB from their line.
+     - serious
+     - Pairs 2 and 3 see VCTRL through a res_high_po attenuator of 0.56 toward
+       a divider tap, which widens their transitions by 1/0.56 without a drop
+       in the stack. The head is two stacked pairs and a boost pair
+       (doc/notes/law-calculation.md).
+     - ``trim`` law_error_db at four corners with ten samples; ``make law``
+       prints the calculated law error per corner.
+   * - 19
+     - Holding cell 2 to 1 % of the tail at VCTRL_MAX at ss_hot, where the gain
+       there has 6 dB to spare, moved VR3 from 0.69 to 0.669 VDD and cost about
+       1.3 dB of law error.
+     - serious
+     - The 1 % rule is gone. The low end is set by the gain at VCTRL_MAX, held
+       1.5 dB inside its limit at ss_cold.
+     - ``ac`` gain_min_770_db at every corner, and the project row
+       gain_min_770_mismatch with ten samples at ss_cold.
+   * - 20
+     - The cell 1 hold-off took up to 40 % of cell 1's replica current near
+       0.65 VDD, and cell 0's current fell from 0.09 mA to nothing between 0.55
+       and 0.575 VDD.
+     - serious
+     - A hold-off may take at most 5 % of a replica's current while its cell
+       carries 1 % of the tail or more.
+     - ``gain_cells`` prints holdoff_share_max over 17 VCTRL points, held by
+       the project rows holdoff_share and holdoff_share_mismatch.
+   * - 21
+     - At ss_hot the first cut's noise factor was 5.79 (7.63 dB): termination
+       1.41, cell 0 1.86, cell 1 0.52, buffer pair 0.56, loads 0.35. T0 saw
+       0.87 of RFIN and cell 0 carried 11.6 mA.
+     - serious
+     - A larger C_IN, about 15 mA in cell 0 at VCTRL_MIN with cell 1 nearly
+       off, and more voltage gain ahead of the buffer
+       (doc/notes/noise-figure-ss-hot.md).
+     - ``noise`` at every corner and codes 0, 4 and 7, printing each block's
+       share of F - 1 and the ratios T0/RFIN and RFIN/EMF.
+   * - 22
+     - The noise row wants cell 0 fully on at VCTRL_MIN while a straight law
+       wants the gain still falling there. With cell 0 at 14.5 mA and cell 1
+       at 1.5 mA or less, an ideal calculation gives 2.1 to 2.4 dB at the worst
+       corner.
+     - serious
+     - The law calculation carries the noise demand as a constraint and states
+       the joint optimum. A row left above its limit after three recorded
+       attempts is reported with its best figure.
+     - ``make law``, ``noise`` and ``trim`` at every corner.
+   * - 23
+     - A pfet_01v8 diode at 100 uA sits 1.0 to 1.25 V below VDD at ss_cold,
+       which leaves the top pair's drain at its source. The first cut used
+       pfet_01v8_lvt instead of the specified pfet_01v8.
+     - moderate
+     - Each mirror is pfet_01v8, with the input device's gate driven from its
+       drain through an lvt source follower, so the drain sits about 0.5 V
+       above the gate.
+     - ``steering`` prints top_pair_vds_min and mirror_ratio_error_max at
+       every corner.
+   * - 24
+     - ``make trim`` accepted gains at 0.40, 0.60 and 0.80 VDD, a law rising
+       with VCTRL, a gain of 1e308 dB and a code written 0x4.
+     - moderate
+     - The program refuses other VCTRL points, a law that does not fall, gains
+       outside a physical range and codes that are not plain decimal.
+     - tests/trim.test, one case per class in tests/cases/.
+   * - 25
+     - The held trim code changed the law error by at most 0.44 dB and made it
+       worse in 9 of 40 samples.
+     - moderate
+     - The trim action is re-derived on the new law.
+     - ``trim`` prints trim_made_worse per sample and its mean over the
+       samples (a stretch row).
+   * - 26
+     - Every element at RFIN is in shunt, so RFIN sees at most 0.464 of the
+       source EMF at ss_hot, not the 0.48 that an earlier budget assumed. At
+       that ceiling the target noise terms sum to about 6.1 dB.
+     - serious
+     - Cell 0's term is budgeted at 0.85 and a pfet source beside R_L has a row
+       of its own in the budget. The row may stay a few tenths of a dB above
+       its limit at ss_hot, with its best figure and analysis recorded.
+     - ``noise`` prints RFIN/EMF beside the shares at every corner.
+   * - 27
+     - A head boost sized for 15 mA in cell 0 at ss_hot gives about 24 mA of
+       supply current at tt with VCTRL at VSS, which the supply row covers.
+     - serious
+     - The boost is 9 % of the tail, sized at tt with VCTRL at VSS, and the
+       cells are held to 16.5 mA there.
+     - ``function`` idd_max_ma at tt includes steps at VSS and VDD;
+       ``steering`` prints ib0_frac_vss and the head shares at codes 0, 4
+       and 7.
+   * - 28
+     - Retuning the coil toward 770 MHz raises RFIN/EMF by 0.002 while S11 at
+       470 MHz with cell 0 off reaches -9.0 dB.
+     - serious
+     - No retune. The capacitance at T0 is budgeted with the cell 0 width
+       that the noise row needs, and its on-off change is held to what S11
+       allows with the coil 10 % off.
+     - ``ac`` s11_worst_db at every VCTRL step and corner, and one run outside
+       CI with the coil 10 % either way (doc/notes/crossed-corners.md).
+   * - 29
+     - With a larger C_IN, IB0 slews about 74 pF at power-up, so T0 is 17 to
+       53 mV short at the end of a 0.8 us step and step 1 reads 3 to 6 dB low.
+     - serious
+     - T0 stays AC-coupled and its charging path is sized for the larger
+       C_IN.
+     - ``function`` prints t0_bias_end_step1 against t0_bias_dc at every
+       corner.
+   * - 30
+     - The function bench drove sqrt(0.4e-6) V of EMF, which is -60 dBm of
+       available power, while its comment said -30 dBm.
+     - moderate
+     - The tone is -30 dBm (20 mV of EMF) and the comment says so.
+     - ``function`` at every corner.

@@ -1,27 +1,31 @@
-# gain law of the steered ladder: logistic pair splits into cells with an EKV gm
+# gain law of the steered ladder: stacked logistic pair splits into cells with an EKV gm
 
 namespace eval law {
     variable k_over_q 8.617333e-5
 
-    # design point, fractions of VDD unless noted
+    # design point, fractions of VDD unless noted. Each pair is {switch point,
+    # control gain, cell fed by its reference side}; the control side of the
+    # last pair feeds cell 3. A control gain below 1 widens the pair's transition
+    # by the attenuator in front of it.
     variable design [dict create \
-        vr {0.428 0.556 0.688} \
-        trim_step 0.004 \
-        trim_action vr2 \
-        steps_db {15.5 18.2 18.3} \
-        pair_n 1.35 \
-        degeneration 0.0 \
+        pairs {{0.424 1.0 0} {0.440 1.0 0} {0.552 0.56 1} {0.632 0.56 2}} \
+        trimmed_pair 2 \
+        trim_step 0.0036 \
+        boost 0.09 \
+        boost_vr 0.460 \
+        steps_db {16.3 22.2 19.0} \
         cell_n 1.52 \
         total_ma 15.0 \
-        ispec_ma {7.0 3.5 3.5 3.5} \
-        temp_ref 25.0]
+        ispec_ma {7.0 3.5 3.5 3.5}]
 
-    # corners of the specification: vdd, temperature, relative mobility of the cells
+    # corners of the specification: vdd, temperature, relative mobility of the
+    # cells and the natural transition width of a steering pair in VDD, fitted
+    # to the steering bench at that corner
     variable corners [dict create \
-        tt      {vdd 1.80 temp  25 mobility 1.00} \
-        ss_cold {vdd 1.62 temp -30 mobility 1.12} \
-        ss_hot  {vdd 1.62 temp  85 mobility 0.72} \
-        ff_hot  {vdd 1.98 temp  85 mobility 0.86}]
+        tt      {vdd 1.80 temp  25 mobility 1.00 width 0.0224} \
+        ss_cold {vdd 1.62 temp -30 mobility 1.12 width 0.0223} \
+        ss_hot  {vdd 1.62 temp  85 mobility 0.72 width 0.0304} \
+        ff_hot  {vdd 1.98 temp  85 mobility 0.86 width 0.0229}]
 }
 
 proc law::logistic {x} {
@@ -30,61 +34,43 @@ proc law::logistic {x} {
     return [expr {1.0 / (1.0 + exp(-$x))}]
 }
 
-# switch points after the trim code acts
+# switch points after the trim code acts on the trimmed pair
 proc law::switch_points {params code} {
-    lassign [dict get $params vr] vr1 vr2 vr3
-    set shift [expr {([dict get $params trim_step]) * ($code - 4)}]
-    switch [dict get $params trim_action] {
-        vr2  { set vr2 [expr {$vr2 + $shift}] }
-        span {
-            set vr1 [expr {$vr1 - $shift}]
-            set vr3 [expr {$vr3 + $shift}]
+    set points {}
+    set index 0
+    foreach pair [dict get $params pairs] {
+        set vr [lindex $pair 0]
+        if {$index == [dict get $params trimmed_pair]} {
+            set vr [expr {$vr + [dict get $params trim_step] * ($code - 4)}]
         }
-        default { error "unknown trim action [dict get $params trim_action]" }
+        if {[dict exists $params vr_offset]} {
+            set vr [expr {$vr + [lindex [dict get $params vr_offset] $index]}]
+        }
+        lappend points $vr
+        incr index
     }
-    if {[dict exists $params vr_offset]} {
-        lassign [dict get $params vr_offset] o1 o2 o3
-        set vr1 [expr {$vr1 + $o1}]
-        set vr2 [expr {$vr2 + $o2}]
-        set vr3 [expr {$vr3 + $o3}]
-    }
-    return [list $vr1 $vr2 $vr3]
+    return $points
 }
 
 proc law::width {params corner} {
-    variable k_over_q
-    set temp [dict get $corner temp]
-    return [expr {[dict get $params pair_n] * $k_over_q * ($temp + 273.15) / [dict get $corner vdd]}]
-}
-
-# share of a pair's tail on its VCTRL side. The reference leg alone carries a
-# resistor dropping degeneration x its own share of the full tail, so the VCTRL
-# legs (which carry the later pairs' current) add no drop to the stack.
-proc law::pair {w drop dv} {
-    if {$drop <= 0.0} { return [logistic [expr {$dv / $w}]] }
-    # solve dv = w ln(s / (1 - s)) + (1 - s) drop for the VCTRL share s
-    set low 0.0
-    set high 1.0
-    for {set i 0} {$i < 60} {incr i} {
-        set s [expr {0.5 * ($low + $high)}]
-        if {$s <= 0.0} { set residual -1e9 } elseif {$s >= 1.0} { set residual 1e9 } else {
-            set residual [expr {$w * log($s / (1.0 - $s)) + (1.0 - $s) * $drop - $dv}]
-        }
-        if {$residual > 0} { set high $s } else { set low $s }
-    }
-    return [expr {0.5 * ($low + $high)}]
+    return [dict get $corner width]
 }
 
 # share of the tail in each cell at control voltage v (fraction of VDD)
 proc law::split {params corner code v} {
     set w [width $params $corner]
-    set drop [dict get $params degeneration]
-    lassign [switch_points $params $code] vr1 vr2 vr3
-    set p1 [pair $w $drop [expr {$v - $vr1}]]
-    set p2 [pair $w [expr {$drop * $p1}] [expr {$v - $vr2}]]
-    set p3 [pair $w [expr {$drop * $p1 * $p2}] [expr {$v - $vr3}]]
-    return [list [expr {1.0 - $p1}] [expr {$p1 * (1.0 - $p2)}] \
-                 [expr {$p1 * $p2 * (1.0 - $p3)}] [expr {$p1 * $p2 * $p3}]]
+    set shares {0.0 0.0 0.0 0.0}
+    set rest 1.0
+    foreach pair [dict get $params pairs] vr [switch_points $params $code] {
+        lassign $pair unused gain cell
+        set s [logistic [expr {($v - $vr) * $gain / $w}]]
+        lset shares $cell [expr {[lindex $shares $cell] + $rest * (1.0 - $s)}]
+        set rest [expr {$rest * $s}]
+    }
+    lset shares 3 [expr {[lindex $shares 3] + $rest}]
+    set head [expr {[dict get $params boost] * (1.0 - [logistic [expr {($v - [dict get $params boost_vr]) / $w}]])}]
+    lset shares 0 [expr {[lindex $shares 0] + $head}]
+    return $shares
 }
 
 proc law::gm {params corner cell current_ma} {
@@ -97,14 +83,21 @@ proc law::gm {params corner cell current_ma} {
     return [expr {$current_ma * 1e-3 / ($n * $ut) / (0.5 + sqrt(0.25 + $ic))}]
 }
 
+# cell currents in mA at control voltage v
+proc law::currents {params corner code v} {
+    set currents {}
+    foreach fraction [split $params $corner $code $v] {
+        lappend currents [expr {[dict get $params total_ma] * $fraction}]
+    }
+    return $currents
+}
+
 # gain in dB, up to a constant, at control voltage v
 proc law::gain_db {params corner code v} {
-    set fractions [split $params $corner $code $v]
     set tap 1.0
     set sum 0.0
     set offsets [expr {[dict exists $params cell_offset_db] ? [dict get $params cell_offset_db] : {0 0 0 0}}]
-    foreach fraction $fractions cell {0 1 2 3} offset $offsets {
-        set current [expr {[dict get $params total_ma] * $fraction}]
+    foreach current [currents $params $corner $code $v] cell {0 1 2 3} offset $offsets {
         set sum [expr {$sum + $tap * [gm $params $corner $cell $current] * pow(10.0, $offset / 20.0)}]
         if {$cell < 3} {
             set tap [expr {$tap * pow(10.0, -[lindex [dict get $params steps_db] $cell] / 20.0)}]

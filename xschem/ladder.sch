@@ -12,26 +12,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CS1 model=cap_mim_m3_1 W=8 L=8
 C {devices/lab_pin.sym} 300 -30 1 0 {name=l3 lab=T1}
 C {devices/lab_pin.sym} 300 30 3 0 {name=l4 lab=T0}
 T {sets 2.1 pf at the input pin} 315 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CP1 model=cap_mim_m3_1 W=8 L=8 MF=54 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CP1 model=cap_mim_m3_1 W=8 L=8 MF=62 spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 1 0 {name=l5 lab=T1}
 C {devices/lab_pin.sym} 300 230 3 0 {name=l6 lab=VSS}
-T {15.5 db step with cs1, 18x the on/off change of c_g1} 315 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CS2 model=cap_mim_m3_1 W=8 L=8 MF=8 spiceprefix=X}
+T {16.3 db step with cs1, 20x the on/off change of c_g1} 315 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CS2 model=cap_mim_m3_1 W=8 L=8 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 1 0 {name=l7 lab=T2}
 C {devices/lab_pin.sym} 600 30 3 0 {name=l8 lab=T1}
-T {18.2 db step with cp2 and c_g2} 615 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CP2 model=cap_mim_m3_1 W=8 L=8 MF=45 spiceprefix=X}
+T {22.2 db step with cp2 and c_g2} 615 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CP2 model=cap_mim_m3_1 W=8 L=8 MF=59 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 1 0 {name=l9 lab=T2}
 C {devices/lab_pin.sym} 600 230 3 0 {name=l10 lab=VSS}
-T {15x the on/off change of c_g2} 615 235 0 0 0.2 0.2 {}
+T {20x the on/off change of c_g2} 615 235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CS3 model=cap_mim_m3_1 W=8 L=8 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 1 0 {name=l11 lab=T3}
 C {devices/lab_pin.sym} 900 30 3 0 {name=l12 lab=T2}
-T {18.3 db step with cp3 and c_g3} 915 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CP3 model=cap_mim_m3_1 W=8 L=8 MF=53 spiceprefix=X}
+T {19.0 db step with cp3 and c_g3} 915 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CP3 model=cap_mim_m3_1 W=8 L=8 MF=59 spiceprefix=X}
 C {devices/lab_pin.sym} 900 170 1 0 {name=l13 lab=T3}
 C {devices/lab_pin.sym} 900 230 3 0 {name=l14 lab=VSS}
-T {17x the on/off change of c_g3} 915 235 0 0 0.2 0.2 {}
+T {20x the on/off change of c_g3} 915 235 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 400 0 0 {name=C_WIRE0
 m=1
 value=20f

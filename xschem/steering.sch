@@ -16,7 +16,7 @@ C {devices/iopin.sym} -1400 -380 0 0 {name=p9 lab=IB2}
 C {devices/iopin.sym} -1400 -340 0 0 {name=p10 lab=IB3}
 C {devices/iopin.sym} -1400 -300 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -1400 -260 0 0 {name=p12 lab=VSS}
-T {reference and tail} -1100 -760 0 0 0.25 0.25 {}
+T {reference and tails} -1100 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -600 0 0 {name=MREF
 W=20
 L=1
@@ -28,10 +28,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -980 -630 2 0 {name=l1 lab=ITAIL}
-C {devices/lab_pin.sym} -1020 -600 0 0 {name=l2 lab=ITAIL}
-C {devices/lab_pin.sym} -980 -570 2 0 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} -980 -600 2 0 {name=l4 lab=VSS}
+C {devices/lab_pin.sym} -980 -630 2 0 {name=ln1 lab=ITAIL}
+C {devices/lab_pin.sym} -1020 -600 0 0 {name=ln2 lab=ITAIL}
+C {devices/lab_pin.sym} -980 -570 2 0 {name=ln3 lab=VSS}
+C {devices/lab_pin.sym} -980 -600 2 0 {name=ln4 lab=VSS}
 T {project reference, 100 ua at 20/1} -1040 -555 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} -1000 -380 0 0 {name=RF
 W=0.69
@@ -39,15 +39,31 @@ L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -1000 -410 2 0 {name=l5 lab=ITAIL}
-C {devices/lab_pin.sym} -1000 -350 2 0 {name=l6 lab=VBN}
-C {devices/lab_pin.sym} -1020 -380 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} -1000 -410 2 0 {name=ln5 lab=ITAIL}
+C {devices/lab_pin.sym} -1000 -350 2 0 {name=ln6 lab=VBN}
+C {devices/lab_pin.sym} -1020 -380 0 0 {name=ln7 lab=VSS}
 T {10k, with cb keeps itail noise off vbn} -1040 -335 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 -180 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1000 -210 2 0 {name=l8 lab=VBN}
-C {devices/lab_pin.sym} -1000 -150 2 0 {name=l9 lab=VSS}
+C {devices/lab_pin.sym} -1000 -210 2 0 {name=ln8 lab=VBN}
+C {devices/lab_pin.sym} -1000 -150 2 0 {name=ln9 lab=VSS}
 T {0.8 pf} -1040 -135 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 40 0 0 {name=MTAIL
+W=80
+L=1
+nf=8
+mult=1
+ad=11.6 as=14.5 pd=82.32 ps=102.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 10 2 0 {name=ln10 lab=tail1}
+C {devices/lab_pin.sym} -1020 40 0 0 {name=ln11 lab=vbt}
+C {devices/lab_pin.sym} -980 70 2 0 {name=ln12 lab=VSS}
+C {devices/lab_pin.sym} -980 40 2 0 {name=ln13 lab=VSS}
+T {4:1 of mrt, saturated with the tail near 0.1 v} -1040 85 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 40 0 0 {name=MRT
 W=20
 L=1
 nf=4
@@ -58,300 +74,653 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -980 10 2 0 {name=l10 lab=tail1}
-C {devices/lab_pin.sym} -1020 40 0 0 {name=l11 lab=VBN}
-C {devices/lab_pin.sym} -980 70 2 0 {name=l12 lab=VSS}
-C {devices/lab_pin.sym} -980 40 2 0 {name=l13 lab=VSS}
-T {1:1 copy of mref} -1040 85 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1280 10 2 0 {name=ln14 lab=vbt}
+C {devices/lab_pin.sym} -1320 40 0 0 {name=ln15 lab=vbt}
+C {devices/lab_pin.sym} -1280 70 2 0 {name=ln16 lab=VSS}
+C {devices/lab_pin.sym} -1280 40 2 0 {name=ln17 lab=VSS}
+T {diode at a quarter of the tail current} -1340 85 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -180 0 0 {name=MPT
+W=20
+L=1
+nf=4
+mult=1
+ad=2.9 as=4.35 pd=21.16 ps=31.74
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1280 -210 2 0 {name=ln18 lab=VDD}
+C {devices/lab_pin.sym} -1320 -180 0 0 {name=ln19 lab=vpt}
+C {devices/lab_pin.sym} -1280 -150 2 0 {name=ln20 lab=vbt}
+C {devices/lab_pin.sym} -1280 -180 2 0 {name=ln21 lab=VDD}
+T {feeds mrt} -1340 -135 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -400 0 0 {name=MPD
+W=20
+L=1
+nf=4
+mult=1
+ad=2.9 as=4.35 pd=21.16 ps=31.74
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1280 -430 2 0 {name=ln22 lab=VDD}
+C {devices/lab_pin.sym} -1320 -400 0 0 {name=ln23 lab=vpt}
+C {devices/lab_pin.sym} -1280 -370 2 0 {name=ln24 lab=vpt}
+C {devices/lab_pin.sym} -1280 -400 2 0 {name=ln25 lab=VDD}
+T {diode, matches mpt} -1340 -355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -620 0 0 {name=MNT
+W=5
+L=1
+nf=1
+mult=1
+ad=1.45 as=1.45 pd=10.58 ps=10.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1280 -650 2 0 {name=ln26 lab=vpt}
+C {devices/lab_pin.sym} -1320 -620 0 0 {name=ln27 lab=VBN}
+C {devices/lab_pin.sym} -1280 -590 2 0 {name=ln28 lab=VSS}
+C {devices/lab_pin.sym} -1280 -620 2 0 {name=ln29 lab=VSS}
+T {0.25 of mref, 25 ua} -1340 -575 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 260 0 0 {name=MTB
+W=1.8
+L=1
+nf=1
+mult=1
+ad=0.522 as=0.522 pd=4.18 ps=4.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 230 2 0 {name=ln30 lab=tailb}
+C {devices/lab_pin.sym} -1020 260 0 0 {name=ln31 lab=VBN}
+C {devices/lab_pin.sym} -980 290 2 0 {name=ln32 lab=VSS}
+C {devices/lab_pin.sym} -980 260 2 0 {name=ln33 lab=VSS}
+T {0.09 of mref, 9 ua head boost} -1040 305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 480 0 0 {name=MS0
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 450 2 0 {name=ln34 lab=g0}
+C {devices/lab_pin.sym} -1020 480 0 0 {name=ln35 lab=VBN}
+C {devices/lab_pin.sym} -980 510 2 0 {name=ln36 lab=VSS}
+C {devices/lab_pin.sym} -980 480 2 0 {name=ln37 lab=VSS}
+T {0.2 of mref, 20 ua for the follower} -1040 525 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 700 0 0 {name=MS1
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 670 2 0 {name=ln38 lab=g1}
+C {devices/lab_pin.sym} -1020 700 0 0 {name=ln39 lab=VBN}
+C {devices/lab_pin.sym} -980 730 2 0 {name=ln40 lab=VSS}
+C {devices/lab_pin.sym} -980 700 2 0 {name=ln41 lab=VSS}
+T {0.2 of mref, 20 ua for the follower} -1040 745 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 920 0 0 {name=MS2
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 890 2 0 {name=ln42 lab=g2}
+C {devices/lab_pin.sym} -1020 920 0 0 {name=ln43 lab=VBN}
+C {devices/lab_pin.sym} -980 950 2 0 {name=ln44 lab=VSS}
+C {devices/lab_pin.sym} -980 920 2 0 {name=ln45 lab=VSS}
+T {0.2 of mref, 20 ua for the follower} -1040 965 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 1140 0 0 {name=MS3
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 1110 2 0 {name=ln46 lab=g3}
+C {devices/lab_pin.sym} -1020 1140 0 0 {name=ln47 lab=VBN}
+C {devices/lab_pin.sym} -980 1170 2 0 {name=ln48 lab=VSS}
+C {devices/lab_pin.sym} -980 1140 2 0 {name=ln49 lab=VSS}
+T {0.2 of mref, 20 ua for the follower} -1040 1185 0 0 0.15 0.15 {}
 T {pair cascade} -700 -760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -60 0 0 {name=M1R
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -60 0 0 {name=M1AR
 W=1600
 L=0.5
 nf=160
 mult=1
-ad=232 as=234.9 pd=1646 ps=1667
+ad=232.0 as=234.9 pd=1646.4 ps=1666.98
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -680 -90 2 0 {name=l14 lab=pg0}
-C {devices/lab_pin.sym} -720 -60 0 0 {name=l15 lab=vr1}
-C {devices/lab_pin.sym} -680 -30 2 0 {name=l16 lab=tail1}
-C {devices/lab_pin.sym} -680 -60 2 0 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} -680 -90 2 0 {name=ln50 lab=pg0}
+C {devices/lab_pin.sym} -720 -60 0 0 {name=ln51 lab=vr1a}
+C {devices/lab_pin.sym} -680 -30 2 0 {name=ln52 lab=tail1}
+C {devices/lab_pin.sym} -680 -60 2 0 {name=ln53 lab=VSS}
 T {widest, keeps the tail near 0.2 v at ss_cold} -740 -15 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -60 0 0 {name=M1C
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -60 0 0 {name=M1AC
 W=1600
 L=0.5
 nf=160
 mult=1
-ad=232 as=234.9 pd=1646 ps=1667
+ad=232.0 as=234.9 pd=1646.4 ps=1666.98
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -360 -90 2 0 {name=l18 lab=tail2}
-C {devices/lab_pin.sym} -400 -60 0 0 {name=l19 lab=VCTRL}
-C {devices/lab_pin.sym} -360 -30 2 0 {name=l20 lab=tail1}
-C {devices/lab_pin.sym} -360 -60 2 0 {name=l21 lab=VSS}
-T {matches m1r} -420 -15 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -320 0 0 {name=M2R
+C {devices/lab_pin.sym} -360 -90 2 0 {name=ln54 lab=tail1b}
+C {devices/lab_pin.sym} -400 -60 0 0 {name=ln55 lab=VCTRL}
+C {devices/lab_pin.sym} -360 -30 2 0 {name=ln56 lab=tail1}
+C {devices/lab_pin.sym} -360 -60 2 0 {name=ln57 lab=VSS}
+T {matches m1ar} -420 -15 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -320 0 0 {name=M1BR
+W=1600
+L=0.5
+nf=160
+mult=1
+ad=232.0 as=234.9 pd=1646.4 ps=1666.98
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -680 -350 2 0 {name=ln58 lab=pg0}
+C {devices/lab_pin.sym} -720 -320 0 0 {name=ln59 lab=vr1b}
+C {devices/lab_pin.sym} -680 -290 2 0 {name=ln60 lab=tail1b}
+C {devices/lab_pin.sym} -680 -320 2 0 {name=ln61 lab=VSS}
+T {second head pair, sharpens cell 1 turn-on} -740 -275 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -320 0 0 {name=M1BC
+W=1600
+L=0.5
+nf=160
+mult=1
+ad=232.0 as=234.9 pd=1646.4 ps=1666.98
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -360 -350 2 0 {name=ln62 lab=tail2}
+C {devices/lab_pin.sym} -400 -320 0 0 {name=ln63 lab=VCTRL}
+C {devices/lab_pin.sym} -360 -290 2 0 {name=ln64 lab=tail1b}
+C {devices/lab_pin.sym} -360 -320 2 0 {name=ln65 lab=VSS}
+T {matches m1br} -420 -275 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -580 0 0 {name=M2R
 W=800
 L=0.5
 nf=80
 mult=1
-ad=116 as=118.9 pd=823.2 ps=843.8
+ad=116.0 as=118.9 pd=823.2 ps=843.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -680 -350 2 0 {name=l22 lab=pg1}
-C {devices/lab_pin.sym} -720 -320 0 0 {name=l23 lab=vr2}
-C {devices/lab_pin.sym} -680 -290 2 0 {name=l24 lab=tail2}
-C {devices/lab_pin.sym} -680 -320 2 0 {name=l25 lab=VSS}
-T {weak inversion at 100 ua} -740 -275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -320 0 0 {name=M2C
+C {devices/lab_pin.sym} -680 -610 2 0 {name=ln66 lab=pg1}
+C {devices/lab_pin.sym} -720 -580 0 0 {name=ln67 lab=vr2}
+C {devices/lab_pin.sym} -680 -550 2 0 {name=ln68 lab=tail2}
+C {devices/lab_pin.sym} -680 -580 2 0 {name=ln69 lab=VSS}
+T {weak inversion at 100 ua} -740 -535 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -580 0 0 {name=M2C
 W=800
 L=0.5
 nf=80
 mult=1
-ad=116 as=118.9 pd=823.2 ps=843.8
+ad=116.0 as=118.9 pd=823.2 ps=843.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -360 -350 2 0 {name=l26 lab=tail3}
-C {devices/lab_pin.sym} -400 -320 0 0 {name=l27 lab=VCTRL}
-C {devices/lab_pin.sym} -360 -290 2 0 {name=l28 lab=tail2}
-C {devices/lab_pin.sym} -360 -320 2 0 {name=l29 lab=VSS}
-T {matches m2r} -420 -275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -580 0 0 {name=M3R
+C {devices/lab_pin.sym} -360 -610 2 0 {name=ln70 lab=tail3}
+C {devices/lab_pin.sym} -400 -580 0 0 {name=ln71 lab=vca}
+C {devices/lab_pin.sym} -360 -550 2 0 {name=ln72 lab=tail2}
+C {devices/lab_pin.sym} -360 -580 2 0 {name=ln73 lab=VSS}
+T {matches m2r} -420 -535 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -840 0 0 {name=M3R
 W=800
 L=0.5
 nf=80
 mult=1
-ad=116 as=118.9 pd=823.2 ps=843.8
+ad=116.0 as=118.9 pd=823.2 ps=843.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -680 -610 2 0 {name=l30 lab=pg2}
-C {devices/lab_pin.sym} -720 -580 0 0 {name=l31 lab=vr3}
-C {devices/lab_pin.sym} -680 -550 2 0 {name=l32 lab=tail3}
-C {devices/lab_pin.sym} -680 -580 2 0 {name=l33 lab=VSS}
-T {weak inversion, ib2 below 1 % at 0.8 vdd} -740 -535 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -580 0 0 {name=M3C
+C {devices/lab_pin.sym} -680 -870 2 0 {name=ln74 lab=pg2}
+C {devices/lab_pin.sym} -720 -840 0 0 {name=ln75 lab=vr3}
+C {devices/lab_pin.sym} -680 -810 2 0 {name=ln76 lab=tail3}
+C {devices/lab_pin.sym} -680 -840 2 0 {name=ln77 lab=VSS}
+T {weak inversion at 100 ua} -740 -795 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -840 0 0 {name=M3C
 W=800
 L=0.5
 nf=80
 mult=1
-ad=116 as=118.9 pd=823.2 ps=843.8
+ad=116.0 as=118.9 pd=823.2 ps=843.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -360 -610 2 0 {name=l34 lab=pg3}
-C {devices/lab_pin.sym} -400 -580 0 0 {name=l35 lab=VCTRL}
-C {devices/lab_pin.sym} -360 -550 2 0 {name=l36 lab=tail3}
-C {devices/lab_pin.sym} -360 -580 2 0 {name=l37 lab=VSS}
-T {matches m3r} -420 -535 0 0 0.15 0.15 {}
-T {output mirrors} -100 -760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -600 0 0 {name=MD0
-W=300
-L=3
-nf=30
+C {devices/lab_pin.sym} -360 -870 2 0 {name=ln78 lab=pg3}
+C {devices/lab_pin.sym} -400 -840 0 0 {name=ln79 lab=vca}
+C {devices/lab_pin.sym} -360 -810 2 0 {name=ln80 lab=tail3}
+C {devices/lab_pin.sym} -360 -840 2 0 {name=ln81 lab=VSS}
+T {matches m3r} -420 -795 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 200 0 0 {name=M0R
+W=120
+L=0.5
+nf=12
 mult=1
-ad=43.5 as=46.4 pd=308.7 ps=329.3
+ad=17.4 as=20.3 pd=123.48 ps=144.06
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -40 -630 2 0 {name=l38 lab=VDD}
-C {devices/lab_pin.sym} -80 -600 0 0 {name=l39 lab=pg0}
-C {devices/lab_pin.sym} -40 -570 2 0 {name=l40 lab=pg0}
-C {devices/lab_pin.sym} -40 -600 2 0 {name=l41 lab=VDD}
-T {0.83 v below vdd at ss_cold} -100 -555 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -600 0 0 {name=MO0
-W=300
-L=3
-nf=30
+C {devices/lab_pin.sym} -680 170 2 0 {name=ln82 lab=pg0}
+C {devices/lab_pin.sym} -720 200 0 0 {name=ln83 lab=vr0}
+C {devices/lab_pin.sym} -680 230 2 0 {name=ln84 lab=tailb}
+C {devices/lab_pin.sym} -680 200 2 0 {name=ln85 lab=VSS}
+T {head boost into ib0 below vr0} -740 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 200 0 0 {name=M0C
+W=120
+L=0.5
+nf=12
 mult=1
-ad=43.5 as=46.4 pd=308.7 ps=329.3
+ad=17.4 as=20.3 pd=123.48 ps=144.06
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -630 2 0 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} 240 -600 0 0 {name=l43 lab=pg0}
-C {devices/lab_pin.sym} 280 -570 2 0 {name=l44 lab=IB0}
-C {devices/lab_pin.sym} 280 -600 2 0 {name=l45 lab=VDD}
-T {l = 3 holds 1:1 within 3 %} 220 -555 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -380 0 0 {name=MD1
-W=300
-L=3
-nf=30
+C {devices/lab_pin.sym} -360 170 2 0 {name=ln86 lab=VDD}
+C {devices/lab_pin.sym} -400 200 0 0 {name=ln87 lab=VCTRL}
+C {devices/lab_pin.sym} -360 230 2 0 {name=ln88 lab=tailb}
+C {devices/lab_pin.sym} -360 200 2 0 {name=ln89 lab=VSS}
+T {matches m0r, returns to vdd} -420 245 0 0 0.15 0.15 {}
+T {control attenuator for pairs 2 and 3} -700 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -700 520 0 0 {name=RCA[10:0]
+W=0.69
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -700 490 2 0 {name=ln90 lab=VCTRL,ca[9:0]}
+C {devices/lab_pin.sym} -700 550 2 0 {name=ln91 lab=ca[9:0],vca}
+C {devices/lab_pin.sym} -720 520 0 0 {name=ln92 lab=VSS}
+T {11 units, 0.56 of vctrl reaches vca} -740 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -700 700 0 0 {name=RCB[13:0]
+W=0.69
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -700 670 2 0 {name=ln93 lab=vca,cb[12:0]}
+C {devices/lab_pin.sym} -700 730 2 0 {name=ln94 lab=cb[12:0],vb}
+C {devices/lab_pin.sym} -720 700 0 0 {name=ln95 lab=VSS}
+T {14 units to vb = 0.62 vdd} -740 745 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 620 0 0 {name=CVCA model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -380 590 2 0 {name=ln96 lab=vca}
+C {devices/lab_pin.sym} -380 650 2 0 {name=ln97 lab=VSS}
+T {0.8 pf against gate coupling} -420 665 0 0 0.15 0.15 {}
+T {output mirrors, pfet_01v8 with a follower level shift} -100 -1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 -840 0 0 {name=MD0
+W=80
+L=2
+nf=8
 mult=1
-ad=43.5 as=46.4 pd=308.7 ps=329.3
+ad=11.6 as=14.5 pd=82.32 ps=102.9
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -40 -410 2 0 {name=l46 lab=VDD}
-C {devices/lab_pin.sym} -80 -380 0 0 {name=l47 lab=pg1}
-C {devices/lab_pin.sym} -40 -350 2 0 {name=l48 lab=pg1}
-C {devices/lab_pin.sym} -40 -380 2 0 {name=l49 lab=VDD}
-T {0.83 v below vdd at ss_cold} -100 -335 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -380 0 0 {name=MO1
-W=300
-L=3
-nf=30
+C {devices/lab_pin.sym} -40 -870 2 0 {name=ln98 lab=VDD}
+C {devices/lab_pin.sym} -80 -840 0 0 {name=ln99 lab=g0}
+C {devices/lab_pin.sym} -40 -810 2 0 {name=ln100 lab=pg0}
+C {devices/lab_pin.sym} -40 -840 2 0 {name=ln101 lab=VDD}
+T {gate 0.5 v below the drain, so pg sits high} -100 -795 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -840 0 0 {name=MO0
+W=80
+L=2
+nf=8
 mult=1
-ad=43.5 as=46.4 pd=308.7 ps=329.3
+ad=11.6 as=14.5 pd=82.32 ps=102.9
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -410 2 0 {name=l50 lab=VDD}
-C {devices/lab_pin.sym} 240 -380 0 0 {name=l51 lab=pg1}
-C {devices/lab_pin.sym} 280 -350 2 0 {name=l52 lab=IB1}
-C {devices/lab_pin.sym} 280 -380 2 0 {name=l53 lab=VDD}
-T {l = 3 holds 1:1 within 3 %} 220 -335 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -160 0 0 {name=MD2
-W=300
-L=3
-nf=30
+C {devices/lab_pin.sym} 280 -870 2 0 {name=ln102 lab=VDD}
+C {devices/lab_pin.sym} 240 -840 0 0 {name=ln103 lab=g0}
+C {devices/lab_pin.sym} 280 -810 2 0 {name=ln104 lab=IB0}
+C {devices/lab_pin.sym} 280 -840 2 0 {name=ln105 lab=VDD}
+T {matches md0, 1:1} 220 -795 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -840 0 0 {name=MF0
+W=4
+L=0.5
+nf=1
 mult=1
-ad=43.5 as=46.4 pd=308.7 ps=329.3
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -40 -190 2 0 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} -80 -160 0 0 {name=l55 lab=pg2}
-C {devices/lab_pin.sym} -40 -130 2 0 {name=l56 lab=pg2}
-C {devices/lab_pin.sym} -40 -160 2 0 {name=l57 lab=VDD}
-T {0.83 v below vdd at ss_cold} -100 -115 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -160 0 0 {name=MO2
-W=300
-L=3
-nf=30
+C {devices/lab_pin.sym} 600 -870 2 0 {name=ln106 lab=VDD}
+C {devices/lab_pin.sym} 560 -840 0 0 {name=ln107 lab=pg0}
+C {devices/lab_pin.sym} 600 -810 2 0 {name=ln108 lab=g0}
+C {devices/lab_pin.sym} 600 -840 2 0 {name=ln109 lab=VSS}
+T {follower, lvt keeps the shift near 0.5 v} 540 -795 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 -580 0 0 {name=MD1
+W=80
+L=2
+nf=8
 mult=1
-ad=43.5 as=46.4 pd=308.7 ps=329.3
+ad=11.6 as=14.5 pd=82.32 ps=102.9
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -190 2 0 {name=l58 lab=VDD}
-C {devices/lab_pin.sym} 240 -160 0 0 {name=l59 lab=pg2}
-C {devices/lab_pin.sym} 280 -130 2 0 {name=l60 lab=IB2}
-C {devices/lab_pin.sym} 280 -160 2 0 {name=l61 lab=VDD}
-T {l = 3 holds 1:1 within 3 %} 220 -115 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 60 0 0 {name=MD3
-W=300
-L=3
-nf=30
+C {devices/lab_pin.sym} -40 -610 2 0 {name=ln110 lab=VDD}
+C {devices/lab_pin.sym} -80 -580 0 0 {name=ln111 lab=g1}
+C {devices/lab_pin.sym} -40 -550 2 0 {name=ln112 lab=pg1}
+C {devices/lab_pin.sym} -40 -580 2 0 {name=ln113 lab=VDD}
+T {gate 0.5 v below the drain, so pg sits high} -100 -535 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -580 0 0 {name=MO1
+W=80
+L=2
+nf=8
 mult=1
-ad=43.5 as=46.4 pd=308.7 ps=329.3
+ad=11.6 as=14.5 pd=82.32 ps=102.9
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -40 30 2 0 {name=l62 lab=VDD}
-C {devices/lab_pin.sym} -80 60 0 0 {name=l63 lab=pg3}
-C {devices/lab_pin.sym} -40 90 2 0 {name=l64 lab=pg3}
-C {devices/lab_pin.sym} -40 60 2 0 {name=l65 lab=VDD}
-T {0.83 v below vdd at ss_cold} -100 105 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 60 0 0 {name=MO3
-W=300
-L=3
-nf=30
+C {devices/lab_pin.sym} 280 -610 2 0 {name=ln114 lab=VDD}
+C {devices/lab_pin.sym} 240 -580 0 0 {name=ln115 lab=g1}
+C {devices/lab_pin.sym} 280 -550 2 0 {name=ln116 lab=IB1}
+C {devices/lab_pin.sym} 280 -580 2 0 {name=ln117 lab=VDD}
+T {matches md1, 1:1} 220 -535 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -580 0 0 {name=MF1
+W=4
+L=0.5
+nf=1
 mult=1
-ad=43.5 as=46.4 pd=308.7 ps=329.3
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 30 2 0 {name=l66 lab=VDD}
-C {devices/lab_pin.sym} 240 60 0 0 {name=l67 lab=pg3}
-C {devices/lab_pin.sym} 280 90 2 0 {name=l68 lab=IB3}
-C {devices/lab_pin.sym} 280 60 2 0 {name=l69 lab=VDD}
-T {l = 3 holds 1:1 within 3 %} 220 105 0 0 0.15 0.15 {}
-T {divider, 251 units of 285 ohm, 0.004 vdd each; 25 ua keeps vr1 within 0.15 us} 600 -760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=RA[107:0]
+C {devices/lab_pin.sym} 600 -610 2 0 {name=ln118 lab=VDD}
+C {devices/lab_pin.sym} 560 -580 0 0 {name=ln119 lab=pg1}
+C {devices/lab_pin.sym} 600 -550 2 0 {name=ln120 lab=g1}
+C {devices/lab_pin.sym} 600 -580 2 0 {name=ln121 lab=VSS}
+T {follower, lvt keeps the shift near 0.5 v} 540 -535 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 -320 0 0 {name=MD2
+W=80
+L=2
+nf=8
+mult=1
+ad=11.6 as=14.5 pd=82.32 ps=102.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -40 -350 2 0 {name=ln122 lab=VDD}
+C {devices/lab_pin.sym} -80 -320 0 0 {name=ln123 lab=g2}
+C {devices/lab_pin.sym} -40 -290 2 0 {name=ln124 lab=pg2}
+C {devices/lab_pin.sym} -40 -320 2 0 {name=ln125 lab=VDD}
+T {gate 0.5 v below the drain, so pg sits high} -100 -275 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -320 0 0 {name=MO2
+W=80
+L=2
+nf=8
+mult=1
+ad=11.6 as=14.5 pd=82.32 ps=102.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 -350 2 0 {name=ln126 lab=VDD}
+C {devices/lab_pin.sym} 240 -320 0 0 {name=ln127 lab=g2}
+C {devices/lab_pin.sym} 280 -290 2 0 {name=ln128 lab=IB2}
+C {devices/lab_pin.sym} 280 -320 2 0 {name=ln129 lab=VDD}
+T {matches md2, 1:1} 220 -275 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -320 0 0 {name=MF2
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 -350 2 0 {name=ln130 lab=VDD}
+C {devices/lab_pin.sym} 560 -320 0 0 {name=ln131 lab=pg2}
+C {devices/lab_pin.sym} 600 -290 2 0 {name=ln132 lab=g2}
+C {devices/lab_pin.sym} 600 -320 2 0 {name=ln133 lab=VSS}
+T {follower, lvt keeps the shift near 0.5 v} 540 -275 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 -60 0 0 {name=MD3
+W=80
+L=2
+nf=8
+mult=1
+ad=11.6 as=14.5 pd=82.32 ps=102.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -40 -90 2 0 {name=ln134 lab=VDD}
+C {devices/lab_pin.sym} -80 -60 0 0 {name=ln135 lab=g3}
+C {devices/lab_pin.sym} -40 -30 2 0 {name=ln136 lab=pg3}
+C {devices/lab_pin.sym} -40 -60 2 0 {name=ln137 lab=VDD}
+T {gate 0.5 v below the drain, so pg sits high} -100 -15 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -60 0 0 {name=MO3
+W=80
+L=2
+nf=8
+mult=1
+ad=11.6 as=14.5 pd=82.32 ps=102.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 -90 2 0 {name=ln138 lab=VDD}
+C {devices/lab_pin.sym} 240 -60 0 0 {name=ln139 lab=g3}
+C {devices/lab_pin.sym} 280 -30 2 0 {name=ln140 lab=IB3}
+C {devices/lab_pin.sym} 280 -60 2 0 {name=ln141 lab=VDD}
+T {matches md3, 1:1} 220 -15 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -60 0 0 {name=MF3
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 -90 2 0 {name=ln142 lab=VDD}
+C {devices/lab_pin.sym} 560 -60 0 0 {name=ln143 lab=pg3}
+C {devices/lab_pin.sym} 600 -30 2 0 {name=ln144 lab=g3}
+C {devices/lab_pin.sym} 600 -60 2 0 {name=ln145 lab=VSS}
+T {follower, lvt keeps the shift near 0.5 v} 540 -15 0 0 0.15 0.15 {}
+T {divider, 250 units of about 330 ohm across vdd, 0.004 vdd each} 800 -1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=RA[105:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 230 2 0 {name=l70 lab=vr1,da[106:0]}
-C {devices/lab_pin.sym} 700 290 2 0 {name=l71 lab=da[106:0],VSS}
-C {devices/lab_pin.sym} 680 260 0 0 {name=l72 lab=VSS}
-T {108 units, vr1 = 0.430 vdd} 660 305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 700 60 0 0 {name=RB[29:0]
+C {devices/lab_pin.sym} 900 370 2 0 {name=ln146 lab=vr1a,da[104:0]}
+C {devices/lab_pin.sym} 900 430 2 0 {name=ln147 lab=da[104:0],VSS}
+C {devices/lab_pin.sym} 880 400 0 0 {name=ln148 lab=VSS}
+T {106 units, vr1a = 0.424 vdd} 860 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=RB[3:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 30 2 0 {name=l73 lab=t0,db[28:0]}
-C {devices/lab_pin.sym} 700 90 2 0 {name=l74 lab=db[28:0],vr1}
-C {devices/lab_pin.sym} 680 60 0 0 {name=l75 lab=VSS}
-T {30 units} 660 105 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -140 0 0 {name=RT[6:0]
+C {devices/lab_pin.sym} 900 170 2 0 {name=ln149 lab=vr1b,db[2:0]}
+C {devices/lab_pin.sym} 900 230 2 0 {name=ln150 lab=db[2:0],vr1a}
+C {devices/lab_pin.sym} 880 200 0 0 {name=ln151 lab=VSS}
+T {4 units, vr1b = 0.440 vdd} 860 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RC[4:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 -170 2 0 {name=l76 lab=t7,t6,t5,t4,t3,t2,t1}
-C {devices/lab_pin.sym} 700 -110 2 0 {name=l77 lab=t6,t5,t4,t3,t2,t1,t0}
-C {devices/lab_pin.sym} 680 -140 0 0 {name=l78 lab=VSS}
-T {taps 138 to 145, code 4 = 0.566 vdd} 660 -95 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -340 0 0 {name=RC[22:0]
+C {devices/lab_pin.sym} 900 -30 2 0 {name=ln152 lab=vr0,dc[3:0]}
+C {devices/lab_pin.sym} 900 30 2 0 {name=ln153 lab=dc[3:0],vr1b}
+C {devices/lab_pin.sym} 880 0 0 0 {name=ln154 lab=VSS}
+T {5 units, vr0 = 0.460 vdd} 860 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RD[26:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 -370 2 0 {name=l79 lab=vr3,dc[21:0]}
-C {devices/lab_pin.sym} 700 -310 2 0 {name=l80 lab=dc[21:0],t7}
-C {devices/lab_pin.sym} 680 -340 0 0 {name=l81 lab=VSS}
-T {23 units} 660 -295 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -540 0 0 {name=RD[82:0]
+C {devices/lab_pin.sym} 900 -230 2 0 {name=ln155 lab=t0,dd[25:0]}
+C {devices/lab_pin.sym} 900 -170 2 0 {name=ln156 lab=dd[25:0],vr0}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=ln157 lab=VSS}
+T {27 units, t0 = 0.568 vdd} 860 -155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RTA[6:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 -570 2 0 {name=l82 lab=VDD,dd[81:0]}
-C {devices/lab_pin.sym} 700 -510 2 0 {name=l83 lab=dd[81:0],vr3}
-C {devices/lab_pin.sym} 680 -540 0 0 {name=l84 lab=VSS}
-T {83 units, vr3 = 0.669 vdd} 660 -495 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -540 0 0 {name=CVR1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -570 2 0 {name=l85 lab=vr1}
-C {devices/lab_pin.sym} 1000 -510 2 0 {name=l86 lab=VSS}
-T {0.8 pf against gate coupling} 960 -495 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -340 0 0 {name=CVR2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -370 2 0 {name=l87 lab=vr2}
-C {devices/lab_pin.sym} 1000 -310 2 0 {name=l88 lab=VSS}
-T {0.8 pf against gate coupling} 960 -295 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -140 0 0 {name=CVR3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -170 2 0 {name=l89 lab=vr3}
-C {devices/lab_pin.sym} 1000 -110 2 0 {name=l90 lab=VSS}
-T {0.8 pf against gate coupling} 960 -95 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1100 -230 2 0 {name=ln158 lab=t7,t6,t5,t4,t3,t2,t1}
+C {devices/lab_pin.sym} 1100 -170 2 0 {name=ln159 lab=t6,t5,t4,t3,t2,t1,t0}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=ln160 lab=VSS}
+T {trim taps, two units in parallel each} 1060 -155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -200 0 0 {name=RTB[6:0]
+W=5.73
+L=3.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 -230 2 0 {name=ln161 lab=t7,t6,t5,t4,t3,t2,t1}
+C {devices/lab_pin.sym} 1300 -170 2 0 {name=ln162 lab=t6,t5,t4,t3,t2,t1,t0}
+C {devices/lab_pin.sym} 1280 -200 0 0 {name=ln163 lab=VSS}
+T {half a unit a code, 0.0036 vdd of vctrl} 1260 -155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=RE[8:0]
+W=5.73
+L=3.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 -430 2 0 {name=ln164 lab=de_half,de[7:0]}
+C {devices/lab_pin.sym} 900 -370 2 0 {name=ln165 lab=de[7:0],t7}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=ln166 lab=VSS}
+T {9 units} 860 -355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 -400 0 0 {name=REA
+W=5.73
+L=3.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 -430 2 0 {name=ln167 lab=vb}
+C {devices/lab_pin.sym} 1100 -370 2 0 {name=ln168 lab=de_half}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=ln169 lab=VSS}
+T {half unit to vb = 0.620 vdd} 1060 -355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -400 0 0 {name=REB
+W=5.73
+L=3.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 -430 2 0 {name=ln170 lab=vb}
+C {devices/lab_pin.sym} 1300 -370 2 0 {name=ln171 lab=de_half}
+C {devices/lab_pin.sym} 1280 -400 0 0 {name=ln172 lab=VSS}
+T {parallel with rea} 1260 -355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -600 0 0 {name=RG[5:0]
+W=5.73
+L=3.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 -630 2 0 {name=ln173 lab=vr3,dg[4:0]}
+C {devices/lab_pin.sym} 900 -570 2 0 {name=ln174 lab=dg[4:0],vb}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=ln175 lab=VSS}
+T {6 units, vr3 = 0.644 vdd} 860 -555 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -800 0 0 {name=RH[88:0]
+W=5.73
+L=3.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 -830 2 0 {name=ln176 lab=VDD,dh[87:0]}
+C {devices/lab_pin.sym} 900 -770 2 0 {name=ln177 lab=dh[87:0],vr3}
+C {devices/lab_pin.sym} 880 -800 0 0 {name=ln178 lab=VSS}
+T {89 units} 860 -755 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=CVR1A model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 370 2 0 {name=ln179 lab=vr1a}
+C {devices/lab_pin.sym} 1500 430 2 0 {name=ln180 lab=VSS}
+T {0.8 pf against gate coupling} 1460 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CVR1B model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 170 2 0 {name=ln181 lab=vr1b}
+C {devices/lab_pin.sym} 1500 230 2 0 {name=ln182 lab=VSS}
+T {0.8 pf against gate coupling} 1460 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CVR0 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 2 0 {name=ln183 lab=vr0}
+C {devices/lab_pin.sym} 1500 30 2 0 {name=ln184 lab=VSS}
+T {0.8 pf against gate coupling} 1460 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=CVR2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -230 2 0 {name=ln185 lab=vr2}
+C {devices/lab_pin.sym} 1500 -170 2 0 {name=ln186 lab=VSS}
+T {0.8 pf against gate coupling} 1460 -155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -430 2 0 {name=ln187 lab=vb}
+C {devices/lab_pin.sym} 1500 -370 2 0 {name=ln188 lab=VSS}
+T {0.8 pf, quiet end of the attenuator} 1460 -355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=CVR3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -630 2 0 {name=ln189 lab=vr3}
+C {devices/lab_pin.sym} 1500 -570 2 0 {name=ln190 lab=VSS}
+T {0.8 pf against gate coupling} 1460 -555 0 0 0.15 0.15 {}
 T {trim select} 1300 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=MPU2
 W=0.42
