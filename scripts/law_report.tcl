@@ -46,6 +46,25 @@ foreach name $corner_names {
 report "design with the pair width held at its tt value (tracking width)" $design
 set law::corners $fixed_corners
 
+# the joint optimum: the head moved down trades cell 0's current for law error
+puts "\nhead shift against law error and the head currents at ss_hot"
+puts [format "  %-8s %10s %10s %10s" shift worst_db cell0_ma cell1_ma]
+foreach shift {-0.040 -0.030 -0.020 -0.010 0.000 0.010} {
+    set pairs {}
+    foreach pair [dict get $design pairs] {
+        lassign $pair vr gain cell
+        if {$cell == 0} { set vr [expr {$vr + $shift}] }
+        lappend pairs [list $vr $gain $cell]
+    }
+    set trial [dict replace $design pairs $pairs boost_vr [expr {[dict get $design boost_vr] + $shift}]]
+    set worst 0.0
+    foreach name $corner_names {
+        set worst [expr {max($worst, [law::law_error $trial [dict get $law::corners $name] 4])}]
+    }
+    lassign [law::currents $trial [dict get $law::corners ss_hot] 4 0.40] cell0 cell1
+    puts [format "  %-8.3f %10.2f %10.2f %10.2f" $shift $worst $cell0 $cell1]
+}
+
 # the trim: bow against code and law error against code at tt
 set tt [dict get $law::corners tt]
 set row "\nbow against code at tt:"

@@ -1,35 +1,44 @@
 # Gain law calculation
 
-The switch points, the transition width of the steering pairs, the ladder steps and the action of the trim code were chosen with `make law` (scripts/law_report.tcl on scripts/law.tcl) before the steering was sized. These are the equations that the real-number model is to carry.
+The switch points, the transition widths, the ladder steps, the head boost and the trim action are chosen with `make law` (scripts/law_report.tcl on scripts/law.tcl). These are the equations that the real-number model is to carry.
 
 ## Equations
 
-Pair k splits its incoming current with a logistic share on its VCTRL side, s = 1 / (1 + exp(-(VCTRL - VRk) / w)), where w = n kT/q / VDD with n = 1.35 for the pairs. With reference-leg degeneration the share solves VCTRL - VRk = w ln(s / (1 - s)) + (1 - s) D, where D is the drop across the reference resistor at the full incoming current. The VCTRL legs carry no resistor, so the stacked pairs see no extra drop from the later pairs' current. Cell k carries 15 mA times its share, and its gm follows the EKV interpolation gm = I / (n Ut (0.5 + sqrt(0.25 + I/Ispec))). The cell parameters were fitted by hand to one DC sweep of the schematic's cell input devices at tt in ngspice (nfet_01v8, L = 0.15 um, drain at 0.35 V, a working deck that is not kept): n = 1.52, Ispec = 7 mA for cell 0 (1200 um) and 3.5 mA for cells 1 to 3 (600 um), scaled with mobility and the square of temperature. Tap k is the product of the ladder steps before it. The gain is the sum of tap times gm, in dB. The law error is the largest deviation of 17 gains from VCTRL_MIN to VCTRL_MAX from their least-squares line.
+The steering is a stack of pairs. Pair k passes the share s = 1 / (1 + exp(-a (VCTRL - VRk) / w)) of its incoming current on to the next pair and sends the rest to the cell that its reference side feeds. The control side of the last pair feeds cell 3. Here w is the natural transition width of a plain pair as a fraction of VDD and a is the gain of the attenuator in front of the pair (1 for the head pairs, 0.56 for pairs 2 and 3). A boost pair adds b (1 - logistic((VCTRL - VR0) / w)) of the tail into cell 0. Cell k carries 15 mA times its share, and its gm follows the EKV interpolation gm = I / (n Ut (0.5 + sqrt(0.25 + I/Ispec))) with n = 1.52 and Ispec of 7 mA for cell 0 and 3.5 mA for cells 1 to 3 at tt, scaled with mobility and the square of temperature. Tap k is the product of the ladder steps before it, and the gain is 20 log of the sum of tap times gm. The law error is the largest deviation of 17 gains from VCTRL_MIN to VCTRL_MAX from their least-squares line.
 
-The corners are those of the specification. The cell mobility is 1.12 at ss_cold, 0.72 at ss_hot and 0.86 at ff_hot, relative to tt.
+The width w is taken from the transistors rather than from n kT/q: a logistic fit of the steering bench's IBk/ITAIL over 17 points gives 0.0224 VDD at tt, 0.0223 at ss_cold, 0.0304 at ss_hot and 0.0229 at ff_hot for the head pairs (nfet_01v8_lvt 1600/0.5 at 100 uA), and about 1/0.53 of that for pairs 2 and 3 behind the attenuator. The fit residual is 0.5 to 2.5 % of the tail.
 
-## Chosen values
+## Results
 
-| quantity | calculation | transistors |
-|---|---|---|
-| VR1, VR2 at code 4, VR3 | 0.428, 0.556, 0.688 VDD | 0.430, 0.566, 0.669 VDD |
-| ladder steps T0 to T1, T1 to T2, T2 to T3 | 15.5, 18.2, 18.3 dB | the same MIM ratios |
-| pairs | plain, no degeneration | plain nfet_01v8_lvt |
-| trim action | VR2 alone, 0.004 VDD per code | the same |
-| trim sensitivity | 0.74 dB of middle-gain bow per code | 0.75 dB per code |
-| bow target (gains at 0.50, 0.60, 0.70 VDD) | -0.28 dB | 3.92 dB |
+`make law` prints, for the design point (VR1a 0.424, VR1b 0.440, VR0 0.460, VR2 0.541 and VR3 0.663 VDD seen from VCTRL, boost 0.09 of the tail, steps 16.3, 22.2 and 19.0 dB):
 
-The transistor column differs where the circuit forced it. The 1 % rule at ss_hot holds VR3 lower, VR2 sits two codes up so that code 4 gives the straightest transistor law at tt, and the trim program (scripts/trim.tcl) carries the bow target and sensitivity of the transistor code sweep at tt. doc/notes/law-error.md has the transistor figures.
-
-## Results of the calculation
-
-| corner | w (VDD) | cell 0 share at VCTRL_MIN | cell 2 share at VCTRL_MAX | law error (dB) | span (dB) |
+| structure | tt | ss_cold | ss_hot | ff_hot | cell 0 / cell 1 at VCTRL_MIN, ss_hot |
 |---|---|---|---|---|---|
-| tt | 0.0193 | 0.810 | 0.0030 | 1.36 | 52.8 |
-| ss_cold | 0.0175 | 0.833 | 0.0016 | 1.63 | 53.3 |
-| ss_hot | 0.0257 | 0.748 | 0.0127 | 1.62 | 51.0 |
-| ff_hot | 0.0210 | 0.791 | 0.0049 | 1.14 | 52.4 |
+| design: two head pairs, boost, attenuated pairs 2 and 3 | 2.22 | 2.30 | 2.64 | 2.19 | 15.2 / 0.9 mA |
+| first cut: three plain pairs, no boost | 2.31 | 2.24 | 3.02 | 2.31 | 10.9 / 4.1 mA |
+| one head pair, boost, attenuated pairs 2 and 3 | 1.34 | 1.38 | 1.17 | 1.28 | 12.3 / 3.7 mA |
+| two head pairs, no boost | 2.14 | 2.20 | 2.54 | 2.11 | 14.0 / 0.9 mA |
+| design with the width held at its tt value | 2.22 | 2.31 | 2.21 | 2.22 | 15.7 / 0.5 mA |
 
-With equal 17.5 dB steps the best placement left about 2.2 dB at the worst corner, so the ladder steps are unequal. Degeneration in the reference legs made the law worse at its own best placement (1.91 dB plain, 2.59 dB with a drop of 0.02 VDD, 3.16 dB with 0.04 VDD, each counting the end rules), because it broadens the transition on one side only and shifts the switch point with the current. Wider pairs did no better once the end rules were held (2.07 dB with n = 1.6, 2.87 dB with n = 1.9). The pairs are therefore plain, and their drift with temperature is carried in the budget.
+Law errors are in dB at code 4 before mismatch. The attenuator in front of pairs 2 and 3 is what removes the staircase of the first cut, and it costs no headroom because the attenuated control sits between VCTRL and a divider tap at 0.62 VDD. The second head pair sharpens the turn-on of cell 1 (its share goes as the square of one logistic), so cell 1 stays under 1.5 mA at VCTRL_MIN at ss_hot while cell 0's share is still falling.
 
-Three gains at 0.50, 0.60 and 0.70 VDD see the bow of the middle gain against the chord. Moving VR2 changes that bow by 0.74 dB per code, while moving VR1 and VR3 apart moves it by only 0.10 dB per code, so the code moves VR2. In 200 mismatch samples (switch-point offsets of 2 mV and cell gain offsets of 0.5 dB, one sigma) the trim left the mean law error at 1.60 dB and the worst at 2.40 dB, the same as before trim. Cell gain mismatch moves the three gains together and hardly changes the bow, so the trim corrects the systematic bow of the transistor circuit rather than random mismatch.
+## Joint optimum with the noise figure
+
+The noise figure wants cell 0 at about 14.5 mA or more and cell 1 at 1.5 mA or less at VCTRL_MIN at ss_hot. Moving the head (both head pairs and the boost) trades one against the other:
+
+| head shift (VDD) | worst law error (dB) | cell 0 (mA) | cell 1 (mA) |
+|---|---|---|---|
+| -0.040 | 2.09 | 11.2 | 4.4 |
+| -0.030 | 1.84 | 12.5 | 3.2 |
+| -0.020 | 1.70 | 13.7 | 2.2 |
+| -0.010 | 1.92 | 14.6 | 1.5 |
+| 0.000 | 2.64 | 15.2 | 0.9 |
+| 0.010 | 3.57 | 15.6 | 0.6 |
+
+The calculation's joint optimum is the head shifted by about -0.01 VDD, where the noise demand is just met and the law error is 1.9 dB before mismatch. The transistor search (doc/notes/law-error.md) did not confirm it: there the head at -0.005 to -0.01 VDD read 0.6 to 1.0 dB worse than at the design point, because the transistor law at VCTRL_MIN is flatter than the logistic head predicts. The law and noise rows therefore meet, in the transistors, about 0.9 dB above the law limit.
+
+The gain at VCTRL_MIN sits 2.5 to 2.8 dB below the fitted line in every transistor run that meets the noise demand. Cell 0 near its full current cannot fall fast enough with a pair of natural width, and the supply limit caps the boost at about 10 % of the tail. The levers left are a head sharper than n kT/q (a resistor-ratio preamplifier ahead of the head pairs, with the stack reordered for headroom) and current steering at cell 0's cascode, which lowers the gain at full input-device current.
+
+## Trim
+
+The code moves VR2 by half a divider unit, 0.0036 VDD seen from VCTRL. In the calculation this moves the bow of the three tester gains by 0.15 to 0.2 dB per code and the law error by at most 0.3 dB over the eight codes at tt, so the trim corrects a systematic bow of the middle of the law and cannot reach the head.

@@ -17,3 +17,17 @@ The ends of the law are pinned by the two rules of the steering. Cell 0 must car
 | 5 | VR2 moved up two codes so that code 4 is the straightest, trim constants taken from the transistor code sweep | 4.0 dB at ss_cold after trim, 4.1 dB before | `signoff sim ... trim` at the four corners |
 
 Attempt 5 is kept. The row stays open. What is left to try is a steering whose transition width does not grow with temperature at the top pair (pair 3 alone may carry degeneration in both legs, since its VCTRL leg feeds no later pair), a cell 1 hold-off with a threshold instead of a ratio, and replicas drawn larger for matching.
+
+## Second round: the steering redesigned
+
+The steering was redrawn to the calculation of doc/notes/law-calculation.md: two stacked head pairs feeding cell 0, a boost pair of 0.09 of the tail into IB0 below VR0, pairs 2 and 3 behind a res_high_po attenuator of 0.56 toward a 0.62 VDD tap, pfet_01v8 mirrors with an lvt follower level shift, and no 1 % rule at VCTRL_MAX. Each attempt below reads the untrimmed law at code 4 from a scratch 17-point AC deck of the whole LNA at each corner (schematic netlists), and cell 0 and cell 1's currents at VCTRL_MIN.
+
+| attempt | change | law error tt / ss_cold / ss_hot / ff_hot (dB) | cell 0 / cell 1 at VCTRL_MIN, tt (mA) | run |
+|---|---|---|---|---|
+| 6 | placement from the calculation with n kT/q widths (VR1a 0.412, VR1b 0.424, VR0 0.480, VR2 0.552, VR3 0.680 VDD), steps 15.5, 18.2, 18.3 dB | 4.1 to 4.6 at tt after trim (two samples) | 15.1 / 1.3 | `signoff sim ... trim --corner tt --samples 2` |
+| 7 | placement recalculated with widths fitted to the steering bench, steps 16.3, 22.2, 19.0 dB | 6.4 / 5.4 / 7.5 / 6.1, after trim; 3.3 / 3.7 / 2.3 / 2.5 with the hold-offs removed | 15.3 / 1.2 | `trim` at four corners, two samples; scratch deck without hold-offs |
+| 8 | transistor search over the six divider taps, the attenuator ratio, the boost and the three shunt capacitors (about 40 points, hold-offs removed) | 2.93 / 2.94 / 2.74 / 2.37 before trim | 16.0 / 0.6 | scratch 17-point deck at four corners |
+
+Attempt 8 is kept (VR1a 0.424, VR1b 0.440, VR0 0.460, VR2 0.576 and VR3 0.644 VDD at the pairs, steps 16.3, 22.2 and 19.0 dB). The hold-offs were removed in attempts 7 and 8 because the first cut's hold-offs take up to 40 % of a replica's current near the middle of the law, which the gain cells' own fix removes (doc/notes/cells-weak-sink-ratio.md). A search with the noise demand eased to cell 0 at 12 mA and cell 1 at 3 mA did no better (3.3 to 3.9 dB at its best points).
+
+Every point that meets the noise demand leaves the gain at VCTRL_MIN 2.3 to 2.8 dB below the fitted line, and the middle of the law swings about 2 dB either way around the cell 1 region. The row stays open with its best figure of 2.94 dB before trim, as the joint optimum with the noise row on this structure. The analysis and the levers left are in doc/notes/law-calculation.md.
