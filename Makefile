@@ -18,7 +18,14 @@ CORNER_NAME := $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNE
   $(if $(filter ss,$(CORNER)),$(if $(filter -30,$(TEMP)),ss_cold,$(if $(filter 85,$(TEMP)),ss_hot,)),\
   $(if $(filter ff,$(CORNER)),ff_hot,))))
 
-.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean
+# drawn blocks: layout/NAME.tcl draws build/layout/NAME.gds and signoff/NAME.toml judges it
+DRAWN += ladder
+
+LAYOUT_JOBS ?= 2
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean layout layout-png
 
 netlist: $(NETLISTS) $(LVS_NETLISTS)
 
@@ -66,6 +73,28 @@ signoff: netlist
 check: test signoff
 	@echo "pending items:"
 	@cat signoff/pending
+
+# every drawn block, then its own sign-off: DRC, LVS, extraction and its row
+layout: netlist $(DRAWN:%=build/layout/%.gds)
+	@failed=""; \
+	for name in $(DRAWN); do \
+	  signoff run signoff/$$name.toml -j $(LAYOUT_JOBS) || failed="$$failed $$name"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "drawn blocks not signed off:$$failed"; exit 1; fi
+
+# Magic waits on its console after a script error, so stdin is closed and the GDS is checked
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "layout of $* was not written, see build/layout/$*.log"; exit 1; }
+
+# doc/layout_NAME.png is generated, never edited: KLayout in batch ($(PYTHON_EXE) with the
+# klayout module) draws build/layout/NAME.gds in the kit's layer colours
+layout-png: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 1200
 
 clean:
 	rm -rf build

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C_IN model=cap_mim_m3_1 W=8 L=8 MF=188 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C_IN model=cap_mim_m3_1 W=48.07 L=86.4 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 1 0 {name=l1 lab=T0}
 C {devices/lab_pin.sym} 0 30 3 0 {name=l2 lab=IN}
-T {25 pf dc block, 0.6 db into t0} 15 35 0 0 0.2 0.2 {}
+T {25 pf dc block, 0.6 db into t0; three plates, sized from c_in_pf in layout/ladder.tcl} 15 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CS1 model=cap_mim_m3_1 W=8 L=8 MF=13 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 1 0 {name=l3 lab=T1}
 C {devices/lab_pin.sym} 300 30 3 0 {name=l4 lab=T0}
