@@ -25,7 +25,7 @@ LAYOUT_JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean layout layout-png
+.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean layout draw layout-png
 
 netlist: $(NETLISTS) $(LVS_NETLISTS)
 
@@ -67,15 +67,17 @@ law:
 test:
 	tclsh tests/run.tcl
 
-signoff: netlist
+signoff: netlist draw
 	signoff run $(CONFIG)
 
 check: test signoff
 	@echo "pending items:"
 	@cat signoff/pending
 
+draw: $(DRAWN:%=build/layout/%.gds)
+
 # every drawn block, then its own sign-off: DRC, LVS, extraction and its row
-layout: netlist $(DRAWN:%=build/layout/%.gds)
+layout: netlist draw
 	@failed=""; \
 	for name in $(DRAWN); do \
 	  signoff run signoff/$$name.toml -j $(LAYOUT_JOBS) || failed="$$failed $$name"; \

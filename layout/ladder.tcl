@@ -16,13 +16,13 @@ array set top_exit {1 north 2 south 3 north}
 # interleaving: series columns at each section's centre, shunt columns either side
 # columns west to east: section, series or shunt, units, spare slots at the north end
 set columns {
-    {1 P 9 0} {1 P 9 0} {1 P 9 0} {1 S 7 1} {1 S 6 1} {1 P 9 0} {1 P 9 0} {1 P 9 0}
-    {2 P 9 0} {2 P 9 0} {2 S 8 0} {2 P 9 0} {2 P 9 0} {2 P 9 0}
-    {3 P 9 0} {3 P 9 0} {3 P 8 1} {3 S 8 0} {3 P 9 0} {3 P 9 0} {3 P 9 0}
+    {1 P 9 0} {1 P 9 0} {1 P 9 0} {1 S 7 2} {1 P 9 0} {1 S 6 3} {1 P 9 0} {1 P 9 0} {1 P 8 1}
+    {2 P 8 1} {2 P 8 1} {2 P 7 2} {2 P 7 2} {2 S 6 3} {2 P 7 2} {2 P 7 2} {2 P 8 1} {2 P 7 2}
+    {3 P 8 1} {3 P 8 1} {3 P 7 2} {3 P 7 2} {3 S 8 1} {3 P 7 2} {3 P 7 2} {3 P 8 1} {3 P 7 2}
 }
 
 # columns that carry the tap pins, counted from the west ring column
-array set pin_column {T1 2 T2 12 T3 19}
+array set pin_column {T1 2 T2 12 T3 20}
 
 proc um {value} {
     return [format %.3fum $value]
