@@ -1,24 +1,13 @@
 ac: gain and input match of noon_ladder over VCTRL and trim code
-.include ../spice/noon_ladder.spice
-.include ../spice/fixtures.spice
-.include ../spice/mixer_input.spice
+.include ../spice/testbed.spice
 
 .param percent = 40
 .param code = 4
 .param trim_ohms = 1k
 
-vdd vdd 0 {vdd}
-vfixture vfix 0 1.8
-xdut rfin outp outn vctrl trim2 trim1 trim0 itail vdd 0 noon_ladder
-xmixer outp outn vfix 0 mixer_input
-
 * 50 ohm source port
 vsource source 0 dc 0 ac 1
 rsource source rfin 50
-
-xtail itail vdd tail_source
-xcontrol vctrl vdd control_source fraction={percent / 100}
-xtrim trim2 trim1 trim0 vdd trim_drivers code={code} ohms={trim_ohms}
 
 .control
 set num_threads=1

@@ -1,56 +1,62 @@
-function: the whole LNA in a transient, supply ramp and five VCTRL steps
-.include ../spice/noon_ladder.spice
-.include ../spice/fixtures.spice
-.include ../spice/mixer_input.spice
+function: the whole LNA in a transient, supply ramp, VCTRL at VSS, the law's steps and VDD
+.include ../spice/testbed.spice
 
-* 620 MHz tone at -30 dBm; VCTRL steps of 0.1 VDD with 20 ns edges, each
-* held 1 us, more than five time constants of the slowest tap
-.param hold = 1u
-.param ramp = 200n
-.param edge = 20n
+* 620 MHz tone at -30 dBm available from 50 ohm: EMF amplitude sqrt(8 x 50 ohm x P), 20 mV
+.param dbm = -30
+.param percent = 40
+.param code = 4
+.param trim_ohms = 1k
 
-* the dc values give the settled operating point that T0's bias is checked against
-vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-vfixture vfix 0 1.8
-xdut rfin outp outn vctrl trim2 trim1 trim0 itail vdd 0 noon_ladder
-xmixer outp outn vfix 0 mixer_input
-
-vsource source 0 dc 0 sin(0 {sqrt(0.4 * 1e-6)} 620e6)
+vsource source 0 dc 0 sin(0 {sqrt(0.4 * pwr(10, dbm / 10))} 620e6)
 rsource source rfin 50
-
-xtail itail vdd tail_source
-vcontrol drive 0 dc {0.40 * vdd} pwl(0 0 {ramp} {0.40 * vdd}
-+ {ramp + hold} {0.40 * vdd} {ramp + hold + edge} {0.50 * vdd}
-+ {ramp + 2 * hold} {0.50 * vdd} {ramp + 2 * hold + edge} {0.60 * vdd}
-+ {ramp + 3 * hold} {0.60 * vdd} {ramp + 3 * hold + edge} {0.70 * vdd}
-+ {ramp + 4 * hold} {0.70 * vdd} {ramp + 4 * hold + edge} {0.80 * vdd})
-rcontrol drive vctrl 1k
-ccontrol vctrl 0 0.5p
-xtrim trim2 trim1 trim0 vdd trim_drivers code=4
 
 .control
 set num_threads=1
+
+* the supply ramps over 0.2 us with VCTRL at 0.40 VDD. VCTRL then steps to
+* VSS, to 0.50, 0.60, 0.70 and 0.80 VDD, and to VDD, with 20 ns edges, each
+* held 1 us, more than five time constants of the slowest tap. VSS is reached
+* from 0.40 VDD because cell 0 needs microseconds to recover from VDD
+* (doc/notes/cells-holdoff-recovery.md).
 let ramp = 200e-9
 let hold = 1e-6
+let edge = 20e-9
 let period = 1 / 620e6
 let step = period / 20
-let stop = ramp + 5 * hold
+let stop = ramp + 7 * hold
 let t0_dc = 0
 
 * bias of T0 at VCTRL_MIN with the supply settled, for the first step's check
 op
 let t0_dc = v(xdut.t0)
 
+* vstep adds each step to the 0.40 VDD of the control source
+let volts = @vdd[dc]
+alter @vdd[pwl] = [ 0 0 $&ramp $&volts ]
+let index = 0
+let level = 0
+set wave = ( 0 0 )
+foreach fraction 0.00 0.50 0.60 0.70 0.80 1.00
+  let index = index + 1
+  let hold_end = ramp + index * hold
+  let edge_end = hold_end + edge
+  let next_level = ($fraction - 0.40) * volts
+  set wave = ( $wave $&hold_end $&level $&edge_end $&next_level )
+  let level = next_level
+end
+alter @v.xcontrol.vstep[pwl] = [ $wave ]
+
 tran $&step $&stop 0 $&step
 linearize v(outp) v(outn) v(xdut.t0) i(vdd)
 let output = v(outp) - v(outn)
 let supply = -i(vdd)
 
-* each step: its last 124 periods (0.2 us) are analysed
+* each step: its last 124 periods (0.2 us) are analysed; the span runs
+* from 0.40 VDD (step 1) to 0.80 VDD (step 6)
 let idd_max = 0
 let first_amplitude = 0
 let last_amplitude = 0
-foreach index 1 2 3 4 5
+foreach index 1 2 3 4 5 6 7
   let stop_time = $&ramp + $index * $&hold
   let last = floor(stop_time / $&step) - 1
   let first = last - 124 * 20 + 1
@@ -69,7 +75,7 @@ foreach index 1 2 3 4 5
     echo "t0_bias_dc = $&t0_dc"
     echo "t0_bias_end_step1 = $&t0_end"
   end
-  if $index = 5
+  if $index = 6
     let last_amplitude = amplitude
   end
 end

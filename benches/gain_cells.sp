@@ -33,8 +33,14 @@ cbuf out 0 1p
 
 .control
 set num_threads=1
+set labels = ( v40 v42p5 v45 v47p5 v50 v52p5 v55 v57p5 v60 v62p5 v65 v67p5 v70 v72p5 v75 v77p5 v80 )
 let margin = 10
-foreach step 40 45 50 55 60 65 70 75 80
+let ratio_worst = 1
+let holdoff_max = 0
+let point = 0
+foreach step 40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80
+  let point = point + 1
+  set label = $labels[$&point]
   alterparam percent = $step
   reset
   op
@@ -48,6 +54,11 @@ foreach step 40 45 50 55 60 65 70 75 80
   let icell[1] = @m.xcells.xm_in1.msky130_fd_pr__nfet_01v8[id]
   let icell[2] = @m.xcells.xm_in2.msky130_fd_pr__nfet_01v8[id]
   let icell[3] = @m.xcells.xm_in3.msky130_fd_pr__nfet_01v8[id]
+  let ihold = vector(4)
+  let ihold[0] = @m.xcells.xm_hold0.msky130_fd_pr__nfet_01v8[id]
+  let ihold[1] = @m.xcells.xm_hold1a.msky130_fd_pr__nfet_01v8[id]
+  let ihold[2] = @m.xcells.xm_hold2a.msky130_fd_pr__nfet_01v8[id]
+  let ihold[3] = @m.xcells.xm_hold3a.msky130_fd_pr__nfet_01v8[id]
   let vdsat = vector(4)
   let vdsat[0] = @m.xcells.xm_in0.msky130_fd_pr__nfet_01v8[vdsat]
   let vdsat[1] = @m.xcells.xm_in1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -68,7 +79,13 @@ foreach step 40 45 50 55 60 65 70 75 80
     let frac = ib[k] / 100u
     if frac ge 0.01
       let ratio = icell[k] / (150 * ib[k])
-      echo "cell{$&k}_ratio_v$step = $&ratio"
+      let share = ihold[k] / ib[k]
+      echo "cell{$&k}_ratio_$label = $&ratio"
+      echo "holdoff{$&k}_share_$label = $&share"
+      if abs(ratio - 1) gt abs(ratio_worst - 1)
+        let ratio_worst = ratio
+      end
+      let holdoff_max = max(holdoff_max, share)
       let m = vds[k] - vdsat[k]
       if m lt margin
         let margin = m
@@ -76,7 +93,7 @@ foreach step 40 45 50 55 60 65 70 75 80
     end
     if frac lt 0.001
       let bias = tap[k]
-      echo "t{$&k}_bias_v$step = $&bias"
+      echo "t{$&k}_bias_$label = $&bias"
     end
     let k = k + 1
   end
@@ -86,5 +103,7 @@ foreach step 40 45 50 55 60 65 70 75 80
   end
 end
 echo "vdsat_margin_min = $&margin"
+echo "cell_ratio_worst = $&ratio_worst"
+echo "holdoff_share_max = $&holdoff_max"
 .endc
 .end

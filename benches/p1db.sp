@@ -1,22 +1,14 @@
 p1db: input 1 dB compression of noon_ladder at VCTRL_MAX, 770 MHz
-.include ../spice/noon_ladder.spice
-.include ../spice/fixtures.spice
-.include ../spice/mixer_input.spice
+.include ../spice/testbed.spice
 
 .param dbm = -25
-
-vdd vdd 0 {vdd}
-vfixture vfix 0 1.8
-xdut rfin outp outn vctrl trim2 trim1 trim0 itail vdd 0 noon_ladder
-xmixer outp outn vfix 0 mixer_input
+.param percent = 80
+.param code = 4
+.param trim_ohms = 1k
 
 * available power dbm from 50 ohm: EMF amplitude sqrt(8 x 50 ohm x P)
 vsource source 0 dc 0 sin(0 {sqrt(0.4 * pwr(10, dbm / 10))} 770e6)
 rsource source rfin 50
-
-xtail itail vdd tail_source
-xcontrol vctrl vdd control_source fraction=0.80
-xtrim trim2 trim1 trim0 vdd trim_drivers code=4
 
 .control
 set num_threads=1

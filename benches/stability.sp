@@ -1,16 +1,11 @@
 stability: Rollett factor of noon_ladder from 10 MHz to 5 GHz at every VCTRL step
-.include ../spice/noon_ladder.spice
-.include ../spice/fixtures.spice
-.include ../spice/mixer_input.spice
+.include ../spice/testbed.spice
 
 .param percent = 40
+.param code = 4
+.param trim_ohms = 1k
 .param forward = 1
 .param reverse = 0
-
-vdd vdd 0 {vdd}
-vfixture vfix 0 1.8
-xdut rfin outp outn vctrl trim2 trim1 trim0 itail vdd 0 noon_ladder
-xmixer outp outn vfix 0 mixer_input
 
 * port 1: 50 ohm at RFIN; port 2: 100 ohm differential across OUTP and OUTN
 vport1 source 0 dc 0 ac {forward}
@@ -18,10 +13,6 @@ rport1 source rfin 50
 rport2p outp port2p 50
 rport2n outn port2n 50
 vport2 port2p port2n dc 0 ac {reverse}
-
-xtail itail vdd tail_source
-xcontrol vctrl vdd control_source fraction={percent / 100}
-xtrim trim2 trim1 trim0 vdd trim_drivers code=4
 
 .control
 set num_threads=1

@@ -6,7 +6,8 @@
 #   0.50 14.2
 #   0.60 1.1
 #   0.70 -12.0
-# The first column is VCTRL as a fraction of VDD, the second the gain in dB.
+# The first column is VCTRL as a fraction of VDD, at the tester's three
+# points, the second the gain in dB, which must fall as VCTRL rises.
 # Lines starting with # are ignored.
 
 source [file join [file dirname [file normalize [info script]]] law.tcl]
@@ -19,6 +20,9 @@ namespace eval trim {
     variable bow_target_db 3.92
     variable lowest_code 0
     variable highest_code 7
+    variable tester_points {0.50 0.60 0.70}
+    variable lowest_gain_db -60.0
+    variable highest_gain_db 40.0
 }
 
 proc trim::fail {message} {
@@ -29,7 +33,20 @@ proc trim::is_number {text} {
     return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text] && ![string match -nocase *inf* $text]}]
 }
 
+proc trim::is_tester_point {vctrl} {
+    variable tester_points
+    foreach point $tester_points {
+        if {abs($vctrl - $point) < 1e-6} { return 1 }
+    }
+    return 0
+}
+
 proc trim::read_gains {path} {
+    variable lowest_code
+    variable highest_code
+    variable tester_points
+    variable lowest_gain_db
+    variable highest_gain_db
     if {![file exists $path]} { fail "gains file $path does not exist" }
     if {[catch {open $path r} channel]} { fail "gains file $path cannot be read: $channel" }
     set text [read $channel]
@@ -47,9 +64,9 @@ proc trim::read_gains {path} {
             if {[llength $words] != 2} { fail "$path:$line_number: expected 'code N'" }
             if {$code ne ""} { fail "$path:$line_number: second code line" }
             set value [lindex $words 1]
-            if {![string is integer -strict $value]} { fail "$path:$line_number: code '$value' is not an integer" }
-            variable lowest_code
-            variable highest_code
+            if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+                fail "$path:$line_number: code '$value' is not a plain decimal integer"
+            }
             if {$value < $lowest_code || $value > $highest_code} {
                 fail "$path:$line_number: code $value is outside $lowest_code to $highest_code"
             }
@@ -60,6 +77,12 @@ proc trim::read_gains {path} {
         lassign $words vctrl gain
         if {![is_number $vctrl] || ![is_number $gain]} { fail "$path:$line_number: '$line' is not two numbers" }
         if {$vctrl <= 0.0 || $vctrl >= 1.0} { fail "$path:$line_number: VCTRL $vctrl is not a fraction of VDD" }
+        if {![is_tester_point $vctrl]} {
+            fail "$path:$line_number: VCTRL $vctrl is not one of the tester's points [join $tester_points {, }]"
+        }
+        if {$gain < $lowest_gain_db || $gain > $highest_gain_db} {
+            fail [format "%s:%d: gain %s dB is outside %g to %g dB" $path $line_number $gain $lowest_gain_db $highest_gain_db]
+        }
         lappend points [list [expr {double($vctrl)}] [expr {double($gain)}]]
     }
     if {$code eq "" && [llength $points] == 0} { fail "gains file $path is empty" }
@@ -68,6 +91,10 @@ proc trim::read_gains {path} {
     set points [lsort -real -index 0 $points]
     if {[lindex $points 0 0] == [lindex $points 1 0] || [lindex $points 1 0] == [lindex $points 2 0]} {
         fail "gains file $path repeats a control voltage"
+    }
+    lassign $points low middle high
+    if {[lindex $low 1] <= [lindex $middle 1] || [lindex $middle 1] <= [lindex $high 1]} {
+        fail "gains file $path: the gain does not fall as VCTRL rises ([join [lmap point $points {join $point { }}] {, }])"
     }
     return [list $code $points]
 }

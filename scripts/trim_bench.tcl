@@ -24,41 +24,34 @@ proc trim_bench::environment {name} {
 # whether the runs share the mismatch draw.
 proc trim_bench::write_deck {path header netlist code temperature supply steps} {
     variable probe
-    set root $::root
     set channel [open $path w]
     puts $channel "trim bench run"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
-    foreach file {noon_ladder.spice fixtures.spice mixer_input.spice} {
-        puts $channel ".include [file join $root spice $file]"
-    }
+    puts $channel ".include [file join $::root spice testbed.spice]"
     puts $channel {
 .param percent = 50
 .param code = 4
-.param supply = 1.8
-vdd vdd 0 {supply}
-vfixture vfix 0 1.8
-xdut rfin outp outn vctrl trim2 trim1 trim0 itail vdd 0 noon_ladder
-xmixer outp outn vfix 0 mixer_input
+.param trim_ohms = 1k
 vsource source 0 dc 0 ac 1
 rsource source rfin 50
-xtail itail vdd tail_source
-xcontrol vctrl vdd control_source fraction={percent / 100}
-xtrim trim2 trim1 trim0 vdd trim_drivers code={code}
 }
+    # reset brings back the header's temperature, so the option follows every reset
     puts $channel ".control"
     puts $channel "set num_threads=1"
+    puts $channel "alterparam vdd = 1.8"
+    puts $channel "reset"
     puts $channel "option temp = 25"
     puts $channel "op"
     puts $channel "let threshold = $probe"
     puts $channel "echo \"probe_vth = \$&threshold\""
     puts $channel "destroy all"
-    puts $channel "option temp = $temperature"
-    puts $channel "alterparam supply = $supply"
+    puts $channel "alterparam vdd = $supply"
     puts $channel "alterparam code = $code"
     foreach step $steps {
         puts $channel "alterparam percent = $step"
         puts $channel "reset"
+        puts $channel "option temp = $temperature"
         puts $channel "ac lin 1 770e6 770e6"
         puts $channel "let gain = db((v(outp) - v(outn)) / v(rfin))"
         puts $channel "echo \"gain_at = $step \$&gain\""
@@ -114,6 +107,11 @@ proc trim_bench::law_error {gains} {
     return [law::line_error $xs $ys]
 }
 
+# 1 where the held code leaves a larger law error than code 4, to the printed digit
+proc trim_bench::made_worse {trimmed untrimmed} {
+    return [expr {[format %.3f $trimmed] > [format %.3f $untrimmed] ? 1 : 0}]
+}
+
 proc trim_bench::main {} {
     variable law_steps
     variable trim_steps
@@ -142,9 +140,12 @@ proc trim_bench::main {} {
     if {$tester_vth != $corner_vth || $tester_vth != $untrimmed_vth} {
         error "trim bench: the runs drew different mismatch ($tester_vth, $corner_vth, $untrimmed_vth)"
     }
+    set trimmed_error [law_error $trimmed]
+    set untrimmed_error [law_error $untrimmed]
     puts "trim_code = $code"
-    puts [format "law_error_db = %.3f" [law_error $trimmed]]
-    puts [format "law_error_untrimmed_db = %.3f" [law_error $untrimmed]]
+    puts [format "law_error_db = %.3f" $trimmed_error]
+    puts [format "law_error_untrimmed_db = %.3f" $untrimmed_error]
+    puts "made_worse = [made_worse $trimmed_error $untrimmed_error]"
 }
 
 if {[catch {trim_bench::main} message]} {

@@ -6,9 +6,11 @@ itail VSUP ITAIL 100u
 rout VSUP ITAIL 1meg
 .ends
 
-* ratiometric control voltage behind the 1 kohm output of the tuner's integrator
+* ratiometric control voltage behind the 1 kohm output of the tuner's integrator;
+* vstep is 0 V in series, so that a transient bench can step VCTRL with alter
 .subckt control_source VCTRL VSUP fraction=0.4
-ectrl drive 0 VSUP 0 {fraction}
+ectrl drive step VSUP 0 {fraction}
+vstep step 0 0
 rout drive VCTRL 1k
 cpin VCTRL 0 0.5p
 .ends

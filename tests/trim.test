@@ -35,7 +35,7 @@ test trim-order {the lines may come in any order} {
     trim_case trim_two_steps_high_reversed.txt
 } 2
 test trim-chord {the chord is interpolated at the middle control voltage} {
-    trim_case trim_uneven_spacing.txt
+    trim::best_code 4 {{0.50 14.00} {0.55 11.42} {0.70 -12.00}}
 } 4
 test trim-clamp-low {a code below 0 is held at 0} {
     trim_case trim_clamp_low.txt
@@ -72,9 +72,33 @@ foreach {name file} {
     test trim-rejects-$name "a $name gains file is refused" [list trim_error $file] {TRIM INPUT}
 }
 
+# outside what the tester can measure, each refused for its own reason
+foreach {name file message} {
+    off-tester-vctrl  trim_vctrl_off_tester.txt    {*:4: VCTRL 0.75 is not one of the tester's points 0.50, 0.60, 0.70}
+    uneven-spacing    trim_uneven_spacing.txt      {*:3: VCTRL 0.55 is not one of the tester's points 0.50, 0.60, 0.70}
+    rising-law        trim_rising_law.txt          {*the gain does not fall as VCTRL rises*}
+    gain-1e308        trim_gain_1e308.txt          {*:2: gain 1e308 dB is outside -60 to 40 dB}
+    gain-below-range  trim_gain_below_range.txt    {*:4: gain -61.00 dB is outside -60 to 40 dB}
+    code-hex          trim_code_hex.txt            {*:1: code '0x4' is not a plain decimal integer}
+    code-point        trim_code_decimal_point.txt  {*:1: code '4.0' is not a plain decimal integer}
+    code-plus         trim_code_plus.txt           {*:1: code '+4' is not a plain decimal integer}
+    code-exponent     trim_code_exponent.txt       {*:1: code '1e0' is not a plain decimal integer}
+} {
+    test trim-refuses-$name "a gains file with $name is refused with its reason" \
+        -body [list trim::read_gains [file join $root tests cases $file]] \
+        -returnCodes error -errorCode {TRIM INPUT} -match glob -result $message
+}
+test trim-falling-law-kept {a law that falls at every step is kept, whatever its bow} {
+    lindex [trim::read_gains [file join $root tests cases trim_clamp_high.txt]] 1
+} {{0.5 14.0} {0.6 -10.0} {0.7 -12.0}}
+
 test trim-command-fails {the command exits non-zero on a malformed file} {
     set status [catch {exec tclsh [file join $root scripts trim.tcl] [file join $root tests cases trim_two_gains.txt]} output]
     list $status [string match "*has 2 gains, not 3*" $output]
+} {1 1}
+test trim-command-refuses-gain {the command exits non-zero on a gain of 1e308 dB} {
+    set status [catch {exec tclsh [file join $root scripts trim.tcl] [file join $root tests cases trim_gain_1e308.txt]} output]
+    list $status [string match "*gain 1e308 dB is outside -60 to 40 dB*" $output]
 } {1 1}
 test trim-command-prints {the command prints the code} {
     exec tclsh [file join $root scripts trim.tcl] [file join $root tests cases trim_two_steps_low.txt]

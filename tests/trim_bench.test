@@ -29,3 +29,23 @@ foreach {name file} {
 test trim-bench-law-error {law error of the read gains} {
     format %.3f [trim_bench::law_error [lindex [read_case good.log 3] 1]]
 } 0.333
+
+# made_worse: the held code against code 4, in both orders
+proc error_of {name} {
+    trim_bench::law_error [lindex [read_case $name 3] 1]
+}
+test trim-bench-bowed-error {law error of the bowed case} {
+    format %.3f [error_of bowed.log]
+} 1.833
+test trim-bench-made-worse {a held code with the bowed law is worse than code 4 with the good one} {
+    trim_bench::made_worse [error_of bowed.log] [error_of good.log]
+} 1
+test trim-bench-made-better {a held code with the good law is not worse than code 4 with the bowed one} {
+    trim_bench::made_worse [error_of good.log] [error_of bowed.log]
+} 0
+test trim-bench-same-code {the same law is not worse} {
+    trim_bench::made_worse [error_of good.log] [error_of good.log]
+} 0
+test trim-bench-printed-digit {errors equal to the printed digit are not worse} {
+    trim_bench::made_worse 2.9261 2.9259
+} 0
