@@ -28,7 +28,7 @@ let t0_dc = 0
 
 * bias of T0 at VCTRL_MIN with the supply settled, for the first step's check
 op
-let t0_dc = v(xdut.t0)
+let t0_dc = v(xdut.xcore.t0)
 
 * vstep adds each step to the 0.40 VDD of the control source
 let volts = @vdd[dc]
@@ -47,7 +47,7 @@ end
 alter @v.xcontrol.vstep[pwl] = [ $wave ]
 
 tran $&step $&stop 0 $&step
-linearize v(outp) v(outn) v(xdut.t0) i(vdd)
+linearize v(outp) v(outn) v(xdut.xcore.t0) i(vdd)
 let output = v(outp) - v(outn)
 let supply = -i(vdd)
 
@@ -71,7 +71,7 @@ foreach index 1 2 3 4 5 6 7
   let idd_max = max(idd_max, current)
   if $index = 1
     let first_amplitude = amplitude
-    let t0_end = mean(v(xdut.t0)[$&first, $&last])
+    let t0_end = mean(v(xdut.xcore.t0)[$&first, $&last])
     echo "t0_bias_dc = $&t0_dc"
     echo "t0_bias_end_step1 = $&t0_end"
   end

@@ -28,7 +28,7 @@ foreach trim_code 0 4 7
   let gain = abs((v(outp) - v(outn)) / v(source))
   echo "source_gain_code{$trim_code} = $&gain"
   if $trim_code = 4
-    let t0_ratio = abs(v(xdut.t0) / v(rfin))
+    let t0_ratio = abs(v(xdut.xcore.t0) / v(rfin))
     let rfin_ratio = abs(v(rfin) / v(source))
     echo "t0_over_rfin = $&t0_ratio"
     echo "rfin_over_emf = $&rfin_ratio"

@@ -20,13 +20,13 @@ namespace eval noise_figure {
     # without * names one device, which must be in the noise plot
     variable blocks {
         termination  {xdut.xtermination.*}
-        ladder       {xdut.xladder.*}
-        cell0_input  {xdut.xcells.xm_in0}
-        cell1_input  {xdut.xcells.xm_in1}
-        loads        {xdut.xcells.xr_l xdut.xbuffer.xrlp xdut.xbuffer.xrln}
-        cells_other  {xdut.xcells.*}
+        ladder       {xdut.xcore.xladder.*}
+        cell0_input  {xdut.xcore.xcells.xm_in0}
+        cell1_input  {xdut.xcore.xcells.xm_in1}
+        loads        {xdut.xcore.xcells.xr_l xdut.xbuffer.xrlp xdut.xbuffer.xrln}
+        cells_other  {xdut.xcore.xcells.*}
         cascode_bias {xdut.xcascode.*}
-        steering     {xdut.xsteering.*}
+        steering     {xdut.xcore.xsteering.*}
         buffer       {xdut.xbuffer.*}
         coil         {xdut.rcoil}
         rest         {*}

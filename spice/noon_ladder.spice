@@ -1,4 +1,6 @@
 * noon_ladder: the whole LNA, leaf cells from xschem plus the input coil
+.include core.spice
+
 .subckt noon_ladder RFIN OUTP OUTN VCTRL TRIM2 TRIM1 TRIM0 ITAIL VDD VSS
 
 * input match
@@ -7,12 +9,10 @@ xtermination RFIN VSS termination
 lcoil RFIN coil_loss {coil_nh * 1n}
 rcoil coil_loss VSS {2 * 3.14159265 * 600e6 * coil_nh * 1n / 15}
 
-* attenuator and cells
-xladder RFIN T0 T1 T2 T3 VSS ladder
-xcells T0 T1 T2 T3 IB0 IB1 IB2 IB3 VCAS OUT VDD VSS gain_cells
+* attenuator, cells and steering
+xcore RFIN VCTRL TRIM2 TRIM1 TRIM0 ITAIL VBN VCAS OUT VDD VSS core
 
 * bias
-xsteering VCTRL TRIM2 TRIM1 TRIM0 ITAIL VBN IB0 IB1 IB2 IB3 VDD VSS steering
 xcascode VBN VCAS VDD VSS cascode_bias
 
 * output

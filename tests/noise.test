@@ -91,11 +91,11 @@ foreach {name file} {
 test noise-command-shares {the command prints the largest shares, F of the plotted code and each block's part of F - 1} {
     exec tclsh [file join $root scripts noise_figure.tcl] [file join $root tests cases nf_blocks.log] [file join $root tests cases noise_plot_blocks.txt]
 } [join {
-    "noise_share_xcells_xm_in0 = 35.3"
+    "noise_share_xcore_xcells_xm_in0 = 35.3"
     "noise_share_xtermination_xr1 = 23.5"
-    "noise_share_xcells_xm_in1 = 11.8"
+    "noise_share_xcore_xcells_xm_in1 = 11.8"
     "noise_share_rcoil = 8.8"
-    "noise_share_xcells_xm_cas0 = 3.5"
+    "noise_share_xcore_xcells_xm_cas0 = 3.5"
     "noise_factor_code4 = 2.70000"
     "f_share_termination = 0.40000"
     "f_share_ladder = 0.00000"
@@ -130,7 +130,7 @@ test noise-blocks-within-tolerance {shares 0.5 % below F - 1 are accepted} {
 foreach {name log plot message} {
     sum-low        nf_blocks.log              noise_plot_blocks_short.txt     {block shares add up to 1.68, F - 1 is 1.7}
     sum-high-log   nf_blocks_far.log          noise_plot_blocks.txt           {block shares add up to 1.7, F - 1 is 1.7255}
-    no-cell0       nf_blocks.log              noise_plot_blocks_no_cell0.txt  {no device xdut.xcells.xm_in0 in the noise plot}
+    no-cell0       nf_blocks.log              noise_plot_blocks_no_cell0.txt  {no device xdut.xcore.xcells.xm_in0 in the noise plot}
     unknown-source nf_blocks.log              noise_plot_blocks_diode.txt     {*unknown noise source 'onoise.d.xdut.xesd.d1'}
     plot-code      nf_blocks_plot_code7.log   noise_plot_blocks.txt           {no noise figure for the plotted code 7}
     no-plot-code   nf_blocks_no_plot_code.log noise_plot_blocks.txt           {no noise_plot_code line}
