@@ -20,6 +20,7 @@ CORNER_NAME := $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNE
 
 # drawn blocks: layout/NAME.tcl draws build/layout/NAME.gds and signoff/NAME.toml judges it
 DRAWN += ladder
+DRAWN += steering
 
 LAYOUT_JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -36,7 +36,7 @@ proc via34 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# horizontal and vertical wires of a given width about a centre line
+# wires about a centre line
 proc hwire {layer x1 x2 y {width 0.5}} {
     rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
@@ -45,7 +45,7 @@ proc vwire {layer x y1 y2 {width 0.6}} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# substrate (p) or well (n) tap strip with contacts up to metal1
+# substrate or well tap strip
 proc tap {kind x1 x2 y} {
     set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
     set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
@@ -63,8 +63,8 @@ proc device_cell {name device parameters} {
     sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
 }
 
-# nfets carry their gate contacts on top and pfets at the bottom; the generator
-# then shifts the diffusion off the origin by these amounts
+# nfets carry their gate contacts on top and pfets at the bottom, and the
+# generator then shifts the diffusion off the origin by these amounts
 array set diffusion_shift {n -0.155 p 0.18}
 
 proc place_mos {name kind x y} {
@@ -80,12 +80,12 @@ proc finger_x {x nf pitch k} {
     return [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
 }
 
-# gate contact pad: distance beyond the diffusion edge and half width
+# outer edge of a gate pad
 proc pad_reach {kind} {
     return [expr {$kind eq "n" ? 0.39 : 0.435}]
 }
 
-# a dummy finger's gate tied to the outer diffusion beside it
+# dummy gate to its outer diffusion
 proc tie_dummy {kind x nf pitch w y finger region} {
     set edge [expr {$kind eq "n" ? $y + $w / 2.0 : $y - $w / 2.0}]
     set sign [expr {$kind eq "n" ? 1 : -1}]
@@ -97,7 +97,7 @@ proc tie_dummy {kind x nf pitch w y finger region} {
     rect m1 [expr {min($xr, $xf) - 0.115}] $near [expr {max($xr, $xf) + 0.115}] $far
 }
 
-# metal1 bar over the gate pads of fingers first..last, returns the bar's y span
+# bar over a run of gate pads
 proc gate_bar {kind x nf pitch w y first last} {
     set edge [expr {$kind eq "n" ? $y + $w / 2.0 : $y - $w / 2.0}]
     set sign [expr {$kind eq "n" ? 1 : -1}]
@@ -109,13 +109,13 @@ proc gate_bar {kind x nf pitch w y first last} {
     return [list $near $far]
 }
 
-# stub from a gate bar to a metal2 track
+# gate bar to a track
 proc gate_stub {x near track} {
     rect m1 [expr {$x - 0.16}] $near [expr {$x + 0.16}] $track
     via12 $x $track
 }
 
-# stub from a diffusion strip to a metal2 track, or to a metal1 tap strip
+# diffusion strip to a track or a tap
 proc strip_stub {x edge track {via 1}} {
     rect m1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $track
     if {$via} {
@@ -125,7 +125,7 @@ proc strip_stub {x edge track {via 1}} {
 
 drc off
 
-# pairs: nfet_01v8_lvt fingers of 10 um at L = 0.5 um, a dummy at each end
+# pair cascade cells
 set pair_pitch 0.79
 set pair_nf 162
 set boost_nf 26
@@ -137,7 +137,7 @@ device_cell steering_boost sky130_fd_pr__nfet_01v8_lvt \
 load steering -silent
 box values 0 0 0 0
 
-# west bus: sources and drains of the pairs, and the lines to the mirrors
+# west bus, sources and drains
 set west_nets {tail1b tail2 tail3 tail1 tailb VDD pg0 pg1 pg2 pg3 g0 g1 g2 g3}
 set index 0
 foreach net $west_nets {
@@ -145,7 +145,7 @@ foreach net $west_nets {
     incr index
 }
 
-# east bus: gates of the pairs
+# east bus, gates and taps
 set east_nets {VCTRL vca vr0 vr1a vr1b vr2 vr3 vb}
 set index 0
 foreach net $east_nets {
@@ -164,7 +164,7 @@ proc bus_span {side net y} {
     set bus_high($key) [expr {max($bus_high($key), $y)}]
 }
 
-# rows of the pair cascade: cell, centre, order of the first unit group, nets
+# pair rows from the south, each with its cell, centre, unit order and nets
 set pair_rows {
     {steering_boost -40 ABBA {S tailb A vr0 B VCTRL DA pg0 DB VDD}}
     {steering_pair 0 ABBA {S tail1 A vr1a B VCTRL DA pg0 DB tail1b}}
@@ -184,7 +184,7 @@ foreach entry $pair_rows {
     set y [expr {$row * $pair_row_pitch}]
     place_mos $cell n $cx $y
 
-    # rails over the diffusion for source and drains, above it for the gates
+    # source, drain and gate rails
     array set rail_y [list S [expr {$y - 3.4}] DA $y DB [expr {$y + 3.4}] \
         A [expr {$y + 6.3}] B [expr {$y + 7.5}]]
     set west [region_x $cx $nf $pair_pitch 0]
@@ -203,7 +203,7 @@ foreach entry $pair_rows {
         bus_span east $net $rail_y($rail)
     }
 
-    # units of two fingers about a shared drain, in groups of ABBA or BAAB
+    # units of two fingers about a drain
     set units [expr {($nf - 2) / 2}]
     for {set unit 0} {$unit < $units} {incr unit} {
         set phase [expr {$unit % 4}]
@@ -224,7 +224,7 @@ foreach entry $pair_rows {
     incr row
 }
 
-# channel above the pairs: tracks to the mirrors, the followers and their tap
+# channel between pairs and mirrors
 set pair_top [expr {($row - 1) * $pair_row_pitch}]
 set channel_tap [expr {$pair_top + 8.6}]
 tap p -$pair_edge $pair_edge $channel_tap
@@ -245,8 +245,7 @@ proc channel_reach {net x} {
     set channel_high($net) [expr {max($channel_high($net), $x)}]
 }
 
-# output mirrors: pfet_01v8 fingers of 10 um at L = 2 um, MDk and MOk as ABBA
-# ABBA with a dummy at each end, two mirrors a row, all in one well
+# output mirrors in one well
 set mirror_pitch 2.29
 set mirror_nf 18
 device_cell steering_mirror sky130_fd_pr__pfet_01v8 \
@@ -260,7 +259,7 @@ set mirror_y(0) [expr {$pair_top + 32}]
 set mirror_y(1) [expr {$pair_top + 47}]
 set mirror_half 20.9
 
-# mirror k: row, centre, and the x offsets of its pg, g and IB lines
+# mirror, row, centre and offsets of its pg, g and IB lines
 set mirrors {
     {0 0 -22 -15 -12 -9}
     {1 0 22 -15 -12 -9}
@@ -280,7 +279,7 @@ foreach entry $mirrors {
     }
     hwire m2 [expr {$cx - $mirror_half}] [expr {$cx + $mirror_half}] $gate_rail 0.6
 
-    # units of two fingers: A is MDk (drain pgk), B is MOk (drain IBk)
+    # A is MDk, B is MOk
     for {set unit 0} {$unit < 8} {incr unit} {
         set kind [string index ABBA [expr {$unit % 4}]]
         set drain [expr {2 * $unit + 2}]
@@ -294,9 +293,8 @@ foreach entry $mirrors {
     }
     via12 [region_x $cx $mirror_nf $mirror_pitch [expr {$mirror_nf - 1}]] $vdd_rail 1.0
     lassign [gate_bar p $cx $mirror_nf $mirror_pitch 10 $y 1 [expr {$mirror_nf - 2}]] near far
-    foreach offset {-10 10} {
-        set x [region_x $cx $mirror_nf $mirror_pitch [expr {$mirror_nf / 2 + $offset / 2}]]
-        gate_stub [expr {$x + $mirror_pitch / 2.0}] $near $gate_rail
+    foreach finger {4 13} {
+        gate_stub [finger_x $cx $mirror_nf $mirror_pitch $finger] $near $gate_rail
     }
 
     # pg and g lines from the channel, IB up to the north edge
@@ -315,7 +313,7 @@ foreach entry $mirrors {
     set ib_x($k) $x_ib
     set ib_y($k) $ib_rail
 
-    # follower: gate on the pg line, drain on VDD, source on g
+    # follower from pg to g
     place_mos steering_follower n $x_pg $follower_y
     set x_drain [region_x $x_pg 1 0.79 0]
     set x_source [region_x $x_pg 1 0.79 1]
@@ -330,10 +328,9 @@ foreach entry $mirrors {
     via23 $x_pg $x_top
 }
 
-# the mirrors' VDD rails, well taps and the well
+# mirror supply and well
 set mirror_west [expr {-22 - $mirror_half - 1.5}]
 set mirror_east [expr {22 + $mirror_half + 1.5}]
-set north_edge [expr {$mirror_y(1) + 8}]
 foreach level {0 1} {
     set y $mirror_y($level)
     rect m2 [expr {$west_x(VDD) - 0.3}] [expr {$y - 4.2}] $mirror_east [expr {$y - 2.6}]
@@ -348,8 +345,7 @@ foreach level {0 1} {
 rect nwell [expr {$mirror_west - 0.5}] [expr {$mirror_y(0) - 5.7}] \
     [expr {$mirror_east + 0.5}] [expr {$mirror_y(1) + 7.3}]
 
-# row of separate nfet cells on L = 1 um: sources and drains down to the band
-# tracks (VSS to the tap strip below them), gates up to the tracks above
+# extent of each band track
 proc reach {band net x} {
     global reach_low reach_high
     set key $band,$net
@@ -361,6 +357,7 @@ proc reach {band net x} {
     set reach_high($key) [expr {max($reach_high($key), $x)}]
 }
 
+# row of nfet cells, drains to the tracks below and gates to those above
 proc reference_row {band y x devices tracks tap_y} {
     set pitch 1.29
     foreach device $devices {
@@ -384,10 +381,7 @@ proc reference_row {band y x devices tracks tap_y} {
         } else {
             set net [lindex $gates 0]
             lassign [gate_bar n $x $nf $pitch $w $y 0 [expr {$nf - 1}]] near far
-            set xg [finger_x $x $nf $pitch [expr {$nf / 2}]]
-            if {$nf > 1} {
-                set xg [region_x $x $nf $pitch [expr {$nf / 2}]]
-            }
+            set xg [region_x $x $nf $pitch [expr {$nf / 2.0}]]
             gate_stub $xg $near [dict get $tracks $net]
             reach $band $net $xg
         }
@@ -396,8 +390,7 @@ proc reference_row {band y x devices tracks tap_y} {
     return [expr {$x - 1.0}]
 }
 
-# reference and VBN array, nfet_01v8 at L = 1 um: the tracks below carry
-# drains, those above the gates
+# reference and VBN array
 set vbn_y -14
 set vbn_west -42.5
 set index 0
@@ -425,7 +418,7 @@ set vbn_devices {
 set vbn_east [reference_row vbn $vbn_y $vbn_west $vbn_devices $vbn_tracks $vbn_tap]
 tap p -$pair_edge [expr {$vbn_east + 0.5}] $vbn_tap
 
-# tail: MTAIL in two halves about MRT, its diode
+# MTAIL halves about MRT
 set tail_y -30
 set tail_west -42
 set tail_tracks [dict create vbt_gate [expr {$tail_y + 5.9}] tail1 [expr {$tail_y - 5.9}] \
@@ -445,7 +438,7 @@ set tail_devices {
 set tail_east [reference_row tail $tail_y $tail_west $tail_devices $tail_tracks $tail_tap]
 tap p -$pair_edge [expr {$tail_east + 0.5}] $tail_tap
 
-# MPD and MPT, pfet_01v8 at L = 1 um, as ABBA in their own well
+# MPD and MPT in their own well
 set mpt_x -5
 set mpt_nf 10
 set mpt_pitch 1.29
@@ -475,7 +468,7 @@ rect m1 [expr {$mpt_east + 0.5}] [expr {$tail_y - 1.7}] [expr {$mpt_east + 1.1}]
 via12 [expr {$mpt_east + 0.8}] [expr {$tail_y - 1.7}] 0.5
 rect nwell [expr {$mpt_west - 1.6}] [expr {$tail_y - 3.2}] [expr {$mpt_east + 1.6}] [expr {$tail_y + 4.5}]
 
-# vpt: MNT's drain to the MPD/MPT rail and gate track, west of the well
+# vpt from MNT to MPD and MPT
 set vpt_x [expr {$mpt_west - 2.5}]
 hwire m2 [expr {$mpt_east + 0.3}] [expr {$vpt_x - 0.3}] $mpt_rail(vpt) 1.0
 hwire m2 [expr {$mpt_x + 0.3}] [expr {$vpt_x - 0.3}] $mpt_gate
@@ -485,7 +478,7 @@ foreach y [list $mpt_rail(vpt) $mpt_gate [dict get $vbn_tracks vpt]] {
 }
 vwire m3 $vpt_x $mpt_gate [dict get $vbn_tracks vpt]
 
-# vbt: MPT's drain to the tail's gates and MRT's drain
+# vbt from MPT to MRT and MTAIL
 set vbt_x [expr {$vpt_x - 2.0}]
 hwire m2 [expr {$mpt_east + 0.3}] [expr {$vbt_x - 0.3}] $mpt_rail(vbt) 1.0
 reach tail vbt_gate $vbt_x
@@ -495,12 +488,12 @@ foreach y [list $mpt_rail(vbt) [dict get $tail_tracks vbt_gate] [dict get $tail_
 }
 vwire m3 $vbt_x [dict get $tail_tracks vbt] [dict get $tail_tracks vbt_gate]
 
-# VDD of MPD/MPT to the west bus, past the tail row
+# MPD and MPT supply
 hwire m2 [expr {$west_x(VDD) - 0.3}] [expr {$mpt_east + 1.1}] $mpt_rail(VDD) 1.0
 via23 $west_x(VDD) $mpt_rail(VDD)
 bus_span west VDD $mpt_rail(VDD)
 
-# MREF's gate and drain tracks, with the ITAIL line down to the south edge
+# ITAIL line
 set itail_x [expr {$vbn_east + 1.5}]
 reach vbn ITAIL_gate $itail_x
 reach vbn ITAIL $itail_x
@@ -508,7 +501,7 @@ foreach net {ITAIL_gate ITAIL} {
     via23 $itail_x [dict get $vbn_tracks $net]
 }
 
-# lines from the reference rows to the west bus
+# reference lines to the west bus
 foreach net {g0 g1 g2 g3 tailb} {
     reach vbn $net $west_x($net)
     via23 $west_x($net) [dict get $vbn_tracks $net]
@@ -518,21 +511,26 @@ reach tail tail1 $west_x(tail1)
 via23 $west_x(tail1) [dict get $tail_tracks tail1]
 bus_span west tail1 [dict get $tail_tracks tail1]
 
-# substrate taps of the rows joined at both ends
+# short tail path to the first pair row
+set tail_x -25
+via23 $tail_x [dict get $tail_tracks tail1]
+via23 $tail_x [expr {$pair_row_pitch - 3.4}]
+vwire m3 $tail_x [dict get $tail_tracks tail1] [expr {$pair_row_pitch - 3.4}]
+
+# substrate taps joined at both ends
 vwire m1 [expr {0.5 - $pair_edge}] [expr {$tail_tap - 0.3}] $channel_tap 0.6
 vwire m1 [expr {$pair_edge - 0.5}] -6.4 $channel_tap 0.6
 
-# channel tracks from the west bus to the last line that uses them
+# channel tracks
 foreach net [array names channel_low] {
     hwire m2 [expr {$channel_low($net) - 0.3}] [expr {$channel_high($net) + 0.3}] $channel_y($net)
     via23 $west_x($net) $channel_y($net)
     bus_span west $net $channel_y($net)
 }
 
-# divider: one array of res_high_po 5.73/3.75 units, 23 active slots a row
-# between dummies, snaking up from VSS to VDD. A step is one unit or two in
-# parallel; every row holds an odd number of steps, so it enters at the
-# bottom and leaves at the top.
+# divider array, snaking up from VSS to VDD. A step is one unit or two in
+# parallel, and every row holds an odd number of steps, so each row enters
+# at the bottom and leaves at the top.
 set unit_pitch 6.21
 set slots 25
 set divider_x0 170
@@ -542,10 +540,11 @@ device_cell steering_divider_row sky130_fd_pr__res_high_po_5p73 \
     [dict create w 5.73 l 3.75 nx $slots guard 0]
 load steering -silent
 
+# units in each step of the chain from VSS, and the taps counted in steps
 set steps {}
-foreach {count kind} {106 1 4 1 5 1 27 1 7 2 9 1 1 2 6 1 89 1} {
+foreach {count units} {106 1 4 1 5 1 27 1 7 2 9 1 1 2 6 1 89 1} {
     for {set n 0} {$n < $count} {incr n} {
-        lappend steps $kind
+        lappend steps $units
     }
 }
 array set divider_tap {106 vr1a 110 vr1b 115 vr0 142 t0 143 t1 144 t2 145 t3 146 t4
@@ -588,7 +587,7 @@ proc divider_row_y {row} {
     return [expr {$divider_y0 + $row * $divider_pitch}]
 }
 
-# nets at the pads of every slot, and where each tap leaves
+# pad nets and tap positions
 set slot 1
 set direction 1
 for {set row 0} {$row < [llength $rows]} {incr row} {
@@ -622,7 +621,7 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
     set direction [expr {-$direction}]
 }
 
-# jumpers between neighbouring pads of one net, dummies tied to VSS
+# jumpers and dummies
 set divider_west [expr {[slot_x 0] - 2.865 - 1.4}]
 set divider_east [expr {[slot_x [expr {$slots - 1}]] + 2.865 + 1.4}]
 for {set row 0} {$row < [llength $rows]} {incr row} {
@@ -652,9 +651,9 @@ for {set row 0} {$row < [llength $rows] - 1} {incr row} {
     vwire m1 $x [expr {[divider_row_y $row] + 2.5}] [expr {[divider_row_y [expr {$row + 1}]] - 2.5}] 1.0
 }
 
-# taps: top junctions rise in metal2 to the low tracks of the channel above,
-# bottom junctions fall in metal3 to its high tracks; the easternmost tap of a
-# channel takes the track that the others need not cross
+# A tap on top of a row rises in metal2 to the low tracks of the channel above,
+# one below it falls in metal3 to the high tracks. The easternmost tap of a
+# channel takes the track that the others need not cross.
 proc channel_track {row position} {
     return [expr {[divider_row_y $row] + 4.55 + 0.8 * $position}]
 }
@@ -677,6 +676,12 @@ foreach step [lsort -integer [array names divider_tap]] {
     }
     set channel [expr {$side eq "top" ? $row : $row - 1}]
     lappend tap_list [list $name $x $side $row $channel]
+}
+foreach channel [lsort -unique -integer [lmap tap $tap_list {lindex $tap 4}]] {
+    set taps [llength [lsearch -all -index 4 -integer $tap_list $channel]]
+    if {$taps > 6} {
+        error "divider channel $channel needs $taps tracks and holds 6"
+    }
 }
 foreach side {top bottom} {
     foreach channel [lsort -unique -integer [lmap tap $tap_list {lindex $tap 4}]] {
@@ -717,8 +722,7 @@ set divider_vdd_x [slot_x $last_slot($last_row)]
 set divider_top [expr {[divider_row_y $last_row] + 6}]
 vwire m1 $divider_vdd_x [expr {[divider_row_y $last_row] + 2.5}] $divider_top 1.0
 
-# MIMs in a column east of the bus: top plates on the bus by metal4 stubs,
-# bottom plates on VSS by a metal4 chain along their contact strips
+# MIM column beside the east bus
 proc mim_cell {name w l} {
     load $name -silent
     box values 0 0 0 0
@@ -766,8 +770,7 @@ lassign [mim_strip $mim_x $mim_y0 20 20] sx1 sy1 sx2 sy2
 set mim_vss_x [expr {($sx1 + $sx2) / 2}]
 set mim_top [expr {$mim_y0 + ($index - 1) * $mim_pitch + 10.14}]
 
-# control attenuator: res_high_po 0.69/20, VCTRL to vca in 11 units and on to
-# vb in 14, snaking between a dummy at each end
+# control attenuator
 set attenuator_x 127
 set attenuator_y 5
 set attenuator_slots 27
@@ -809,7 +812,7 @@ foreach slot [list 0 [expr {$attenuator_slots - 1}]] {
 }
 tap p [expr {[attenuator_x 0] - 1}] [expr {[attenuator_x [expr {$attenuator_slots - 1}]] + 1}] $attenuator_tap
 
-# VCTRL, vca and vb of the attenuator to the bus
+# attenuator to the bus
 set x [attenuator_x 1]
 set y [expr {$attenuator_y - 11.0}]
 via12 $x $y
@@ -831,8 +834,7 @@ hwire m2 [expr {$east_x(vb) - 0.3}] $x $y
 via23 $east_x(vb) $y
 bus_span east vb $y
 
-# divider taps: the trim taps rise beside the array to the trim tree, the
-# others run west under the MIMs to the bus
+# divider taps to the trim tree and the bus
 set index 0
 foreach name {t0 t1 t2 t3 t4 t5 t6 t7} {
     set trim_tap_x($name) [expr {$divider_west - 9 + 0.8 * $index}]
@@ -850,10 +852,8 @@ foreach name [array names tap_y] {
     }
 }
 
-# trim tree: pfets in a well at the bottom, nfets above, sources and drains
-# to the band of tracks between them, gates to a band on the far side of each
-# row. Where an nfet and a pfet share a column, every net whose pfet stub
-# rises past an nfet stub of another net lies lower in the middle band.
+# trim tree. Where an nfet and a pfet share a column, every net whose pfet
+# stub rises past an nfet stub of another net lies lower in the middle band.
 set trim_ntap 88.0
 set trim_pfet_edge 95.2
 set trim_nfet_edge 116.8
@@ -906,7 +906,7 @@ proc trim_device {cell kind x w l nets gate} {
     reach $band $gate $x
 }
 
-# pulls under the leftmost verticals, then inverters and the seven muxes
+# pulls, inverters and muxes
 trim_device steering_pulln n 112 0.42 10 {TRIM0 VSS} VDD
 trim_device steering_pullp p 112 0.42 10 {VDD TRIM2} VSS
 trim_device steering_pulln n 124 0.42 10 {TRIM1 VSS} VDD
@@ -936,7 +936,7 @@ foreach mux $muxes {
     trim_device steering_tgp p $x 2 0.35 [list $in1 $out] trim${k}_b
 }
 
-# select lines joined across the bands by metal3 over the pulls
+# select lines across the bands
 set index 0
 foreach net {TRIM0 TRIM1 TRIM2 trim0_b trim1_b trim2_b} {
     set x [expr {107.4 + 0.9 * $index}]
@@ -951,7 +951,7 @@ foreach net {TRIM0 TRIM1 TRIM2 trim0_b trim1_b trim2_b} {
     incr index
 }
 
-# VDD of the trim tree: well tap, pfet sources, pull-down gates, up to the trunk
+# trim tree supply
 set trim_vdd_x 113.2
 foreach band {mid high} {
     via23 $trim_vdd_x $trim_track($band,VDD)
@@ -963,7 +963,7 @@ tap n 106.2 156.2 $trim_ntap
 rect nwell 105.6 [expr {$trim_ntap - 0.6}] 156.8 [expr {$trim_pfet_edge + 2.4}]
 tap p 106.2 156.2 $trim_ptap
 
-# VSS of the trim tree to the MIM column's chain, clear of the strips' via3
+# Ground ties land beside the MIM strips, whose via3 would merge with theirs.
 set vss_tie_x [expr {$mim_vss_x + 1.25}]
 foreach band {low mid} {
     reach $band VSS $vss_tie_x
@@ -995,7 +995,7 @@ foreach key [array names reach_low] {
     }
 }
 
-# RF and CB filter VBN beside the reference rows; RF's dummies go to a tap
+# RF and CB
 set rf_x 12
 set rf_y -24
 device_cell steering_rf sky130_fd_pr__res_high_po_0p69 [dict create w 0.69 l 20 nx 3 guard 0]
@@ -1026,8 +1026,7 @@ reach vbn VBN $vbn_x
 lassign [mim_strip $cb_x $rf_y 20 20] cx1 cy1 cx2 cy2
 
 
-# supplies: a metal4 VSS trunk along the south edge, a metal4 VDD trunk along
-# the north edge
+# supply trunks in metal4
 set south_edge -44.5
 set vss_trunk -42
 set north_edge 149
@@ -1044,8 +1043,7 @@ proc stack {x y {top 4}} {
     }
 }
 
-# VSS: the pairs' tap columns, the RF tap, the divider's dummy columns,
-# the CB and MIM column chains, the attenuator's tap
+# ground ties to the south trunk
 vwire m1 [expr {0.5 - $pair_edge}] $vss_trunk [expr {$tail_tap - 0.3}] 0.6
 vwire m1 [expr {$pair_edge - 0.5}] $vss_trunk -6.4 0.6
 stack [expr {0.5 - $pair_edge}] $vss_trunk
@@ -1062,7 +1060,7 @@ hwire m1 $vss_tie_x [expr {[attenuator_x 0] - 0.5}] $attenuator_tap 0.29
 stack $vss_tie_x $attenuator_tap
 hwire m4 $mim_vss_x $vss_tie_x $attenuator_tap 0.56
 
-# VDD: the west bus, the trim tree and the top of the divider
+# supply ties to the north trunk
 bus_span west VDD $vdd_trunk
 via34 $west_x(VDD) $vdd_trunk
 vwire m3 $trim_vdd_x $trim_ntap $vdd_trunk
@@ -1070,7 +1068,7 @@ via34 $trim_vdd_x $vdd_trunk
 vwire m1 $divider_vdd_x $divider_top $vdd_trunk 1.0
 stack $divider_vdd_x $vdd_trunk
 
-# lines to the edges for the pins
+# lines to the pins
 bus_span west VDD $south_edge
 bus_span east VCTRL $south_edge
 vwire m3 $itail_x $south_edge [dict get $vbn_tracks ITAIL_gate]
@@ -1104,7 +1102,7 @@ foreach key [array names bus_low east,*] {
     vwire m3 $east_x($net) [expr {$bus_low($key) - 0.3}] [expr {$bus_high($key) + 0.3}]
 }
 
-# ports in the schematic's order, at the edges
+# ports in the schematic's order
 proc pin {index name layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
@@ -1127,7 +1125,7 @@ foreach k {0 1 2 3} {
 edge_pin 11 VDD $west_x(VDD) $south_edge [expr {$south_edge + 1}]
 pin 12 VSS m4 [expr {-$pair_edge - 1}] [expr {$vss_trunk - 1}] [expr {1 - $pair_edge}] [expr {$vss_trunk + 1}]
 
-# inner nets named for probes and for reading the extraction
+# inner net names for probes
 proc name_net {name layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer

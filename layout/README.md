@@ -58,6 +58,68 @@ Magic counts the metal4 top plate over the metal3 bottom plate of every MIM as w
 
 The C_IN bottom plates add about 8 fF per pF of C_IN from IN to ground. With the extracted ladder in place of its schematic, the worst S11 of the whole LNA (`ac` bench, from a scratch copy of `signoff/noon_ladder.toml` with the ladder's layout) moved from -13.97 to -12.55 dB at tt and from -12.77 to -11.48 dB at ss_cold. The other corners and the other benches were not run with the extracted ladder. At 70 to 120 pF the bottom plates would add 0.6 to 1.0 pF at RFIN.
 
+## Steering
+
+![steering](../doc/layout_steering.png)
+
+The steering (`layout/steering.tcl`) is 408.7 um wide and 193.8 um tall. Every device comes from the kit's generators, one cell for each size (`steering_pair`, `steering_mirror`, `steering_divider_row` and so on), and the top cell `steering` carries the wiring. From west to east it holds a bus of vertical metal3 lines for the sources and drains of the pairs, the pair cascade, a second bus for the pair gates and the divider taps, a column of seven MIMs, the trim tree above the control attenuator, and the divider array.
+
+The pair cascade is seven rows of nfet_01v8_lvt fingers of 10 um at L = 0.5 um, 0.79 um apart, at a row pitch of 15 um. From the south they hold the boost pair, the two rows of pair 1A, the two rows of pair 1B, pair 2 and pair 3, so the current climbs the cascade row by row. A unit is two fingers about a shared drain, and the units of a row follow ABBA or BAAB. Each row's source and drain rails run in metal2 over the diffusion to the west bus, its two gate rails run above it to the east bus, and a substrate tap runs below it. The reference rows lie south of the cascade, and MTAIL's drain rises straight to the source rail of pair 1A's first row. The four output mirrors lie north of it in one well, as two rows of two, with the followers in the channel between. IB0 to IB3 rise from the mirrors to the north edge, while VCTRL and vca stay in the east bus and the attenuator, more than 25 um from any IB line.
+
+| Group | Drawn as |
+|---|---|
+| M1AR, M1AC | two rows of 162 fingers, 80 units each, ABBA in the first row and BAAB in the second, a dummy finger at each end |
+| M1BR, M1BC | the same, in the next two rows |
+| M2R, M2C and M3R, M3C | one row each of 162 fingers, ABBA, dummies at the ends |
+| M0R, M0C | one row of 26 fingers, ABBA, dummies at the ends |
+| MDk, MOk | one row of 18 pfet_01v8 fingers (10 um, L = 2 um) for each mirror, ABBA, dummies at the ends |
+| MPD, MPT | one row of 10 pfet_01v8 fingers (5 um, L = 1 um), ABBA, dummies at the ends |
+| MTAIL, MRT | MTAIL in two halves of 40 um either side of MRT, dummies at the ends |
+| MREF, MNT, MTB, MS0 to MS3 | one row on L = 1 um, MS0 MS1 MNT MREF MTB MS2 MS3, dummies at the ends |
+| divider | one array of 12 rows of 25 units of res_high_po 5.73/3.75 um, 6.21 um by 13.5 um apart, a dummy at each end of every row |
+| RCA, RCB | one row of 27 units of res_high_po 0.69/20 um, a dummy at each end |
+
+A dummy's gate is tied to the diffusion beside it, so each one is shorted to one net and LVS drops it. The divider snakes up from VSS at the south-west corner to VDD on the top row. A step of the chain is one unit, or two in parallel for the trim segments and the half unit to vb. Each row holds an odd number of steps, so every row enters at the bottom and leaves at the top, and the rows join at their ends. Spare slots at the ends of rows 6, 7 and 11 are dummies too (38 dummies and 262 units in all). The taps leave the array on its west side in the order of the chain. A tap on the top of a row rises in metal2 to the channel above, a tap on the bottom falls in metal3 to the channel below, and both turn west to the edge.
+
+The divider decoupling MIMs, CVCA and CB have their top plates on the signal and their bottom plates on VSS. The attenuator runs from VCTRL in its west unit to vca after 11 units and to vb after 25. The trim tree holds its pfets in a well at the bottom and its nfets above, with their sources and drains on a band of metal2 tracks between the rows and the select lines on bands outside them.
+
+| Port | Layer | Place |
+|---|---|---|
+| VCTRL | metal3 | south edge, x = 68.5 um (east bus) |
+| TRIM2, TRIM1, TRIM0 | metal3 | north edge over the trim tree, x = 109.2, 108.3 and 107.4 um |
+| ITAIL | metal3 | south edge, x = -14.9 um |
+| VBN | metal3 | south edge, x = 6.5 um |
+| IB0, IB1, IB2, IB3 | metal3 | north edge over the mirrors, x = -31, 13, -7 and 37 um |
+| VDD | metal3 | south edge, x = -74.5 um (west bus), and a metal4 trunk along the north edge |
+| VSS | metal4 | west end of the trunk along the south edge |
+
+Coordinates are in the cell's own um. The origin lies midway across the pair rows, on the centre line of the boost pair's row. The block spans x = -84.4 to 324.3 um and y = -44.8 to 149.0 um. Inner nets carry labels with their schematic names (vr2, vca, tail1 and the others), so a bench on the extracted block can probe them as `v(x1.vr2)`.
+
+## Steering results
+
+These figures come from one `signoff run signoff/steering.toml -j 2` on the layout above, with the row simulated on the extracted netlist at the four corners (no mismatch samples). The sign-off took 1 min 47 s, and drawing the GDS (`make build/layout/steering.gds`) 1.6 s.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no errors |
+| LVS | match, 366 devices and 12 ports, dummies dropped |
+| IB1/ITAIL at VCTRL_MIN, code 4 (`steering_block`) | 0.0369 (tt), 0.0308 (ss_cold), 0.0589 (ss_hot), 0.0432 (ff_hot), limit at most 0.1 |
+
+The bench (`benches/steering_block.sp`) drives ITAIL with 100 uA, sweeps VCTRL over 17 points from VCTRL_MIN to VCTRL_MAX at code 4 into the replica diode loads of `benches/steering.sp`, and steps VR2 over the eight codes. It holds no @m probe, so it runs on the extracted block. On the schematic the row reads 0.0369, 0.0303, 0.0582 and 0.0437 at the same corners. VR2 rises monotonically from 0.5668 VDD (code 0) to 0.5808 VDD (code 7) on both.
+
+Extracted capacitance of the nets that leave the block, from the same run:
+
+| Net | Extracted | Largest parts | Schematic estimate |
+|---|---|---|---|
+| VCTRL | 493 fF | 134 fF to tail1b, 118 fF to VSS, 69 fF to tail2, 67 fF to tail1 | 50 fF |
+| vca | 288 fF | 98 fF to VSS (38 fF of it the CVCA plates), 67 fF to tail3, 33 fF to pg3 | none |
+| VBN | 55 fF | 51 fF to VSS, 38 fF of it the CB plates | 50 fF |
+| IB0, IB1 | 25 fF each | 10 fF to VDD, 8 fF to their mirror's gate | 50 fF each |
+| IB2, IB3 | 22 fF each | 10 fF to VDD, 8 fF to their mirror's gate | 50 fF each |
+| vr2 | 174 fF | 72 fF to VSS (38 fF of it the CVR2 plates), 33 fF to pg1, 32 fF to tail2 | 20 fF |
+
+Most of VCTRL's and vca's capacitance lies inside the pair rows, where their gate fingers run under the source and drain rails. VCTRL and vca have no extracted capacitance to any IB line. Magic counts the metal4 top plate over the metal3 bottom plate of each 20 um MIM as 35.8 fF of wiring (2.1 fF more to the substrate), as it does for the ladder's units. The extraction of the whole block totals 5245 fF of wiring.
+
 ## Adding a block
 
 A block needs a script `layout/BLOCK.tcl` that writes `build/layout/BLOCK.gds` (and its .mag files), a line `DRAWN += BLOCK` in the Makefile, and `signoff/BLOCK.toml` with the four corners, the block's layout and LVS netlist, and a bench with one row on the block alone. A core that places drawn blocks also needs a prerequisite line such as `build/layout/core.gds: build/layout/ladder.gds`, and its script reads the blocks' .mag files from `build/layout/`.
