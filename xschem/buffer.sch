@@ -12,17 +12,17 @@ C {devices/iopin.sym} -700 -140 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -700 -100 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RLN
 W=5.73
-L=3.0
+L=1.85
 model=res_high_po
 spiceprefix=X
 mult=4}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=OUTN}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 lab=VSS}
-T {4 legs of 232 ohm, 58 ohm for +5 dB} 20 -330 0 0 0.2 0.2 {}
+T {4 legs of 178 ohm, 44 ohm: the gain at ss_cold sets it} 20 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=RLP
 W=5.73
-L=3.0
+L=1.85
 model=res_high_po
 spiceprefix=X
 mult=4}
@@ -31,14 +31,14 @@ C {devices/lab_pin.sym} 300 -270 0 0 {name=l5 lab=OUTP}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=VSS}
 T {same as RLN} 320 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=320
+W=480
 L=0.15
-nf=64
+nf=96
 mult=1
-ad=46.4
-pd=338.56
-as=47.85
-ps=349.14
+ad=69.6
+pd=507.84
+as=71.05
+ps=518.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -48,16 +48,16 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 lab=OUTN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l8 lab=G1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l10 lab=VSS}
-T {gm/Id 15 at 2.25 mA} 60 30 0 0 0.2 0.2 {}
+T {gm/Id 16 at 2 mA} 60 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
-W=320
+W=480
 L=0.15
-nf=64
+nf=96
 mult=1
-ad=46.4
-pd=338.56
-as=47.85
-ps=349.14
+ad=69.6
+pd=507.84
+as=71.05
+ps=518.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -69,14 +69,14 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l14 lab=VSS}
 T {matches M1, separate draw} 360 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 200 0 0 {name=M3
-W=900
+W=800
 L=1
-nf=180
+nf=160
 mult=1
-ad=130.5
-pd=952.2
-as=131.95
-ps=962.78
+ad=116
+pd=846.4
+as=117.45
+ps=856.98
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 170 170 0 1 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 130 200 0 0 {name=l16 lab=VBN}
 C {devices/lab_pin.sym} 170 230 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 170 200 0 1 {name=l18 lab=VSS}
-T {45:1 of the reference diode, 4.5 mA} 210 230 0 0 0.2 0.2 {}
+T {40:1 of the reference diode, 4.0 mA} 210 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 0 0 0 {name=CB
 W=55
 L=55

@@ -17,3 +17,45 @@ The per-device noise of the `noise` bench at 770 MHz (ngspice `noise` with a sum
 | 5 | cell 0 1200 um, buffer loads doubled | 5.94 | 7.54 | gain_min_770 -26.3 dB at tt, a miss |
 
 Attempt 2 is kept. Width beyond 1200 um buys little noise for much input capacitance, a narrower cell 1 does not lower its noise at the same current, and a hotter buffer costs the minimum-gain row. The row stays open at ss_hot. The levers left are the current of cell 0 (the supply limit leaves about 1.5 mA), a smaller share for cell 1 at VCTRL_MIN (which costs law error), and a cell 0 whose gm/Id is higher at the same current.
+
+## Second cut
+
+The figures in this section come from schematic netlists (estimated wire loads, no extracted layout). Except where a row says otherwise they are taken with VCTRL at VSS, where today's steering gives cell 0 the whole 150 x 100 uA (the `noise_vss` scratch bench, a copy of `benches/noise.sp` with the control fraction at 0), with C_IN at 120 pF (940 units of the 8 um MIM in a scratch copy of the ladder netlist) and with the 32 nH coil. Each run folder named below is under `build/signoff/noise/` and was made by `signoff sim` on a scratch copy of `signoff/noon_ladder.toml`. Noise parts are parts of F - 1, summed per instance from the bench's `noise_contributions.txt` at code 4.
+
+### Where the noise came from
+
+| part of F - 1 at ss_hot | first cut (O_noise_vss_ss_hot) | kept design (F4_noise_vss_ss_hot) |
+|---|---|---|
+| termination | 1.41 | 1.41 |
+| cell 0 input device | 1.82 | 1.34 |
+| buffer pair | 0.42 | 0.21 |
+| buffer loads | 0.16 | 0.12 |
+| R_L | 0.12 | 0.04 |
+| pfet load and its 31 ohm degeneration | | 0.07 |
+| the rest (coil loss, R_ISO0, cascode 0, replica 0, steering) | 0.09 | 0.08 |
+| F | 5.00 (7.00 dB) | 4.27 (6.30 dB) |
+
+Four limits act together. The termination alone is 1.41 at ss_hot (44 ohm at res low, and 85 C over the 290 K reference), and because every other element at RFIN is in shunt, RFIN reaches at most 0.464 of the source EMF, so every later term carries (1 + 50/R_T)^2, about 4.6. Cell 0 is held at 15 mA by the supply limit. Its width is held by S11 at ss_cold, because with the 32 nH coil the input capacitance at VCTRL_MIN grows with both the width of cell 0 and C_IN (the pin sees more of T0 through a larger C_IN). The gain at VCTRL_MAX at ss_cold, where the cells have the most gm and both resistive loads are at res high, holds the product of the gain ahead of the buffer and the gain of the buffer, so gain moved ahead of the buffer has to be taken out of the buffer.
+
+Note that the kit's nfet_01v8 model puts fixed 50 ohm body resistors (rbpb, rbpd, rbps, rbdb, rbsb) in every instance whatever its width, and their noise was about 7 % of the input device's noise at 1200 um. Cell 0's input device is therefore drawn as six copies (mult = 6), which gives each copy its own body network, as the drawn device will have. The copies keep one instance name so that the `gain_cells` bench still reads the whole device.
+
+### Attempts
+
+| attempt | change | calculated, ss_hot | tt | ss_cold | ss_hot | ff_hot | runs |
+|---|---|---|---|---|---|---|---|
+| first cut | 1200 um, C_IN 24 pF | | 5.47 | 4.49 | 7.00 | 6.80 | O_noise_vss_* |
+| 6 | C_IN 120 pF, cell 0 1404 um as six copies of 234 um, replica 9.36 um | 6.4 dB | 5.01 | 4.15 | 6.37 | 6.33 | A6_noise_vss_*, A6_ac_ss_cold |
+| 7 | attempt 6, R_L 110 ohm beside a 7.5 mA pfet load, buffer at 4.0 mA with a 480 um pair and 44 ohm loads | 6.3 dB | 4.96 | 4.05 | 6.30 | 6.22 | F4_noise_vss_*, F4_ac_* |
+| 8 | attempt 7 with cell 0 at 1800 um and the coil at 20 nH | 6.15 dB | 4.88 | 4.26 | 6.21 | 6.08 | A8_noise_vss_* (coil_nh = 20), A8_ac_ss_cold |
+
+Attempt 6 was calculated from the first cut's parts. T0 moves from 0.87 to 0.97 of RFIN, which scales every part after the termination by 0.81. RFIN falls from 0.450 to 0.437 of the EMF because the pin sees more capacitance, which costs 6 %. The wider device and the six copies each take about 7 % off the input device's noise. Cell 0 was expected at about 1.3 and the back end at about 0.6. The run gave cell 0 1.34 and the back end 0.51, but the gain at VCTRL_MAX rose with the tap ratio to -27.27 dB at ss_cold, only 0.27 dB inside its limit, and S11 at ss_cold fell to -10.56 dB.
+
+Attempt 7 moves gain from the buffer to OUT. A pfet load carries half of the cell current, so R_L can double within the same headroom, and the buffer gain is lowered until the gain at VCTRL_MAX is back near -28.7 dB at ss_cold. With the gain ahead of the buffer about 2.5 dB higher, the pair's part falls with the square of that gain and the loads' part with its first power, and the load of OUT was expected to add about 0.06 for the pfet. The calculation gave 6.3 dB. A bare pfet_01v8 load cost 0.16 because its headroom leaves it a small overdrive. The kept load is a pfet_01v8_lvt at L = 0.35 um with 31 ohm of res_high_po in its source, whose noise is set by the resistor, and the lvt device leaves room for the bias copies at ss_cold. The run gave 6.30 dB with the gain at VCTRL_MAX at -28.81 dB (ss_cold) and S11 at -10.74 dB (ss_cold).
+
+Attempt 8 was calculated from attempt 7 with the input device's noise falling as W^-0.47 (measured between 1200 and 2400 um at 15 mA), so cell 0 at 1800 um was expected near 1.20. A coil of 20 nH resonates the wider cell's input at 600 MHz. S11 holds at -11.64 dB (ss_cold) and stays at -10.95 dB or better at every corner with the coil at 18 and at 22 nH, including 470 MHz with cell 0 off. The run gave 6.21 dB at ss_hot. It is not kept because the coil value is set in `spice/noon_ladder.spice` and `benches/gain_cells.sp`. With the 32 nH coil, 1800 um breaks S11 at ss_cold (-9.23 dB, A8_probe32_ss_cold).
+
+Attempt 7 is kept. On the `noise` bench itself (VCTRL_MIN with today's steering, cell 1 at 2.3 mA, C_IN 120 pF) it reads 5.26, 4.29, 6.88 and 6.58 dB at tt, ss_cold, ss_hot and ff_hot (F4_noise_*). With the ladder as committed (C_IN 24 pF) the same cells read 5.57, 4.54, 7.33 and 7.00 dB (B2_noise_*).
+
+### Why the row stays above 6 dB
+
+F - 1 must be at most 2.98 for 6 dB, and the termination takes 1.41 of it at ss_hot. The kept design leaves 1.86 for the rest, 0.29 over. Cell 0 needs 15 mA and a width that S11 allows, and at 1404 um and 0.187 S it is 1.34 of that. Its part would fall to about 1.25 with the 16.5 mA that the steering's head stage is to give (calculated from gm, not simulated), and to 1.23 at 1800 um with the coil retuned (attempt 8). The back end is 0.45, held there by the gain at VCTRL_MAX at ss_cold. Between ss_cold and ss_hot the two resistive loads lose about 2.5 dB each to the resistor corners, so the hot corner runs with about 5 dB less gain than the cold corner that sets the limit. The head stage and the retuned coil together would bring ss_hot to about 6.1 dB. The termination, R_T's ceiling on the signal at RFIN, the 16.5 mA of cell current within the 22 mA supply limit and S11 leave no lever that reaches 6 dB at ss_hot on this topology.
