@@ -52,9 +52,15 @@ Attempt 6 was calculated from the first cut's parts. T0 moves from 0.87 to 0.97 
 
 Attempt 7 moves gain from the buffer to OUT. A pfet load carries half of the cell current, so R_L can double within the same headroom, and the buffer gain is lowered until the gain at VCTRL_MAX is back near -28.7 dB at ss_cold. With the gain ahead of the buffer about 2.5 dB higher, the pair's part falls with the square of that gain and the loads' part with its first power, and the load of OUT was expected to add about 0.06 for the pfet. The calculation gave 6.3 dB. A bare pfet_01v8 load cost 0.16 because its headroom leaves it a small overdrive. The kept load is a pfet_01v8_lvt at L = 0.35 um with 31 ohm of res_high_po in its source, whose noise is set by the resistor, and the lvt device leaves room for the bias copies at ss_cold. The run gave 6.30 dB with the gain at VCTRL_MAX at -28.81 dB (ss_cold) and S11 at -10.74 dB (ss_cold).
 
-Attempt 8 was calculated from attempt 7 with the input device's noise falling as W^-0.47 (measured between 1200 and 2400 um at 15 mA), so cell 0 at 1800 um was expected near 1.20. A coil of 20 nH resonates the wider cell's input at 600 MHz. S11 holds at -11.64 dB (ss_cold) and stays at -10.95 dB or better at every corner with the coil at 18 and at 22 nH, including 470 MHz with cell 0 off. The run gave 6.21 dB at ss_hot. It is not kept because the coil value is set in `spice/noon_ladder.spice` and `benches/gain_cells.sp`. With the 32 nH coil, 1800 um breaks S11 at ss_cold (-9.23 dB, A8_probe32_ss_cold).
+Attempt 8 was calculated from attempt 7 with the input device's noise falling as W^-0.47 (measured between 1200 and 2400 um at 15 mA), so cell 0 at 1800 um was expected near 1.20. With a 20 nH coil the input resonates at 544 MHz with cell 0 on and at 656 MHz with it off (4.28 and 2.94 pF at tt). S11 holds at -11.64 dB (ss_cold) and stays at -10.97 dB or better at every corner with the coil at 18 and at 22 nH, over every VCTRL step including cell 0 off (A8L18_ac_*, A8L22_ac_*). The run gave 6.21 dB at ss_hot. It is not kept because the coil value is set in `spice/noon_ladder.spice` and `benches/gain_cells.sp`. With the 32 nH coil, 1800 um breaks S11 at ss_cold (-9.23 dB, A8_probe32_ss_cold).
 
 Attempt 7 is kept. On the `noise` bench itself (VCTRL_MIN with today's steering, cell 1 at 2.3 mA, C_IN 120 pF) it reads 5.26, 4.29, 6.88 and 6.58 dB at tt, ss_cold, ss_hot and ff_hot (F4_noise_*). With the ladder as committed (C_IN 24 pF) the same cells read 5.57, 4.54, 7.33 and 7.00 dB (B2_noise_*).
+
+### Input capacitance and the coil
+
+With the 32 nH coil the kept design's input resonates at 463 MHz with cell 0 on and at 550 MHz with it off (3.70 and 2.62 pF at tt, res_final), against 508 and 590 MHz in the first cut. A coil near 22 nH would put the two states either side of 600 MHz.
+
+The schematic has no bottom-plate capacitance under C_IN. The kit's extraction rules give metal3 12.37 aF/um2 to substrate and 40.99 aF/um of perimeter, so 120 pF drawn as a few plates adds about 0.8 pF at the input whichever plate faces the substrate, because T0 follows RFIN at 770 MHz. With 0.8 pF added at IN and the 32 nH coil, S11 reads -8.61 dB at ss_cold and -10.08 dB at ss_hot (BP_ac_*), and the noise figure at ss_hot with VCTRL at VSS reads 6.38 dB. With the coil at 18 nH, S11 is -11.57 dB or better at the four corners and stays at -10.84 dB or better with the coil at 16.2 and 19.8 nH (BP18_ac_*, BP16p2_ac_*, BP19p8_ac_*), and the noise figure at ss_hot reads 6.32 dB (BP18_nvss_*). The extracted core will therefore need the coil near 18 nH, or a narrower cell 0, to hold S11.
 
 ### Why the row stays above 6 dB
 
