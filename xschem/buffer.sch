@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 lab=OUTN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l8 lab=G1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l10 lab=VSS}
-T {gm/Id 16 at 2 mA} 60 30 0 0 0.2 0.2 {}
+T {gm/Id 18 at 2 mA} 60 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
 W=480
 L=0.15

@@ -8,9 +8,9 @@ Each hold-off was a copy of another cell's replica with a fixed ratio (cell 0 by
 
 ## Fix
 
-Cells 0, 1 and 2 are held by the difference of two replica currents. A copy of the releasing replica feeds a pfet mirror into a node H. A copy of the blocking replica and a constant sink of about 2 uA (a 0.42/8 um nfet on VCAS) draw from H, and a diode at H sets the gate of the hold device. While the blocking side is the larger, H sits at VSS and the hold device carries nothing, so a cell that the steering still feeds loses no current. Cell 3 keeps a plain copy of replica 0, because cell 3 only reaches 1 % of the tail after cell 0 has fallen below it.
+Cells 0, 1 and 2 are held by the difference of two replica currents. A copy of the engaging replica feeds a pfet mirror into a node H. A copy of the blocking replica and a constant sink of about 2 uA (a 0.42/8 um nfet on VCAS) draw from H, and a diode at H sets the gate of the hold device. While the blocking side is the larger, H sits at VSS and the hold device carries nothing, so a cell that the steering still feeds loses no current. Cell 3 keeps a plain copy of replica 0, because cell 3 only reaches 1 % of the tail after cell 0 has fallen below it.
 
-| cell | released by | blocked by | hold-off active when | hold device |
+| cell | engaged by | blocked by | hold-off active when | hold device |
 |---|---|---|---|---|
 | 0 | IB3, copy of about 1/4 | IB1, copy of about 1/40 | IB3 > 0.1 IB1 + 8 uA | 16/0.15 um, 16 times the net current |
 | 1 | IB3, copy of about 1/4 | IB2, copy of about 2.5 | IB3 > 10 IB2 + 8 uA | 2/0.15 um, twice the net current |

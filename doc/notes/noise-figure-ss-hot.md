@@ -60,7 +60,7 @@ Attempt 7 is kept. On the `noise` bench itself (VCTRL_MIN with today's steering,
 
 With the 32 nH coil the kept design's input resonates at 463 MHz with cell 0 on and at 550 MHz with it off (3.70 and 2.62 pF at tt, res_final), against 508 and 590 MHz in the first cut. A coil near 22 nH would put the two states either side of 600 MHz.
 
-The schematic has no bottom-plate capacitance under C_IN. The kit's extraction rules give metal3 12.37 aF/um2 to substrate and 40.99 aF/um of perimeter, so 120 pF drawn as a few plates adds about 0.8 pF at the input whichever plate faces the substrate, because T0 follows RFIN at 770 MHz. With 0.8 pF added at IN and the 32 nH coil, S11 reads -8.61 dB at ss_cold and -10.08 dB at ss_hot (BP_ac_*), and the noise figure at ss_hot with VCTRL at VSS reads 6.38 dB. With the coil at 18 nH, S11 is -11.57 dB or better at the four corners and stays at -10.84 dB or better with the coil at 16.2 and 19.8 nH (BP18_ac_*, BP16p2_ac_*, BP19p8_ac_*), and the noise figure at ss_hot reads 6.32 dB (BP18_nvss_*). The extracted core will therefore need the coil near 18 nH, or a narrower cell 0, to hold S11.
+The schematic has no bottom-plate capacitance under C_IN. The kit's extraction rules give metal3 12.37 aF/um2 to substrate and 40.99 aF/um of perimeter, so 120 pF drawn as a few plates adds about 0.8 pF at the input whichever plate faces the substrate, because T0 follows RFIN at 770 MHz. With 0.8 pF added at IN and the 32 nH coil, S11 reads -8.61 dB at ss_cold and -10.08 dB at ss_hot (BP_ac_*), and the noise figure at ss_hot with VCTRL at VSS reads 6.38 dB (BP_nvss_ss_hot). With the coil at 18 nH, S11 is -11.57 dB or better at the four corners and stays at -10.84 dB or better with the coil at 16.2 and 19.8 nH (BP18_ac_*, BP16p2_ac_*, BP19p8_ac_*), and the noise figure at ss_hot reads 6.32 dB (BP18_nvss_*). The extracted core will therefore need the coil near 18 nH, or a narrower cell 0, to hold S11.
 
 ### Why the row stays above 6 dB
 
