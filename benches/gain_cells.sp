@@ -11,12 +11,12 @@ xtail itail vdd tail_source
 xcontrol vctrl vdd control_source fraction={percent / 100}
 xtrim trim2 trim1 trim0 vdd trim_drivers code=4
 
-* input: 50 ohm source, termination and the 32 nH coil of Q 15
+* input: 50 ohm source, termination and the 20 nH coil of Q 15
 vsrc src 0 dc 0 ac 0
 rsrc src rfin 50
 xterm rfin 0 termination
-lcoil rfin coil 32n
-rcoil coil 0 8.04
+lcoil rfin coil 20n
+rcoil coil 0 5.03
 
 xsteer vctrl trim2 trim1 trim0 itail vbn ib0s ib1s ib2s ib3s vdd 0 steering
 vm0 ib0s ib0 0
@@ -56,9 +56,9 @@ foreach step 40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80
   let icell[3] = @m.xcells.xm_in3.msky130_fd_pr__nfet_01v8[id]
   let ihold = vector(4)
   let ihold[0] = @m.xcells.xm_hold0.msky130_fd_pr__nfet_01v8[id]
-  let ihold[1] = @m.xcells.xm_hold1a.msky130_fd_pr__nfet_01v8[id]
-  let ihold[2] = @m.xcells.xm_hold2a.msky130_fd_pr__nfet_01v8[id]
-  let ihold[3] = @m.xcells.xm_hold3a.msky130_fd_pr__nfet_01v8[id]
+  let ihold[1] = @m.xcells.xm_hold1.msky130_fd_pr__nfet_01v8[id]
+  let ihold[2] = @m.xcells.xm_hold2.msky130_fd_pr__nfet_01v8[id]
+  let ihold[3] = @m.xcells.xm_hold3.msky130_fd_pr__nfet_01v8[id]
   let vdsat = vector(4)
   let vdsat[0] = @m.xcells.xm_in0.msky130_fd_pr__nfet_01v8[vdsat]
   let vdsat[1] = @m.xcells.xm_in1.msky130_fd_pr__nfet_01v8[vdsat]

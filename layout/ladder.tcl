@@ -1,6 +1,6 @@
 # C_IN at tt in pF, which sets the plate count and width. The C_IN instance in
 # xschem/ladder.sch must carry the W, L and MF that this script prints.
-set c_in_pf 25.05
+set c_in_pf 80
 
 set unit 8
 set rows 9

@@ -19,4 +19,4 @@ xcascode VBN VCAS VDD VSS cascode_bias
 xbuffer OUT OUTP OUTN VBN VDD VSS buffer
 .ends
 
-.param coil_nh = 32
+.param coil_nh = 20

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C_IN model=cap_mim_m3_1 W=48.07 L=86.4 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C_IN model=cap_mim_m3_1 W=46.04 L=86.4 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 1 0 {name=l1 lab=T0}
 C {devices/lab_pin.sym} 0 30 3 0 {name=l2 lab=IN}
 T {25 pf dc block, 0.6 db into t0; three plates, sized from c_in_pf in layout/ladder.tcl} 15 35 0 0 0.2 0.2 {}
