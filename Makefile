@@ -20,6 +20,7 @@ CORNER_NAME := $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNE
 
 # drawn blocks: layout/NAME.tcl draws build/layout/NAME.gds and signoff/NAME.toml judges it
 DRAWN += ladder
+DRAWN += gain_cells
 
 LAYOUT_JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -83,6 +84,9 @@ layout: netlist draw
 	  signoff run signoff/$$name.toml -j $(LAYOUT_JOBS) || failed="$$failed $$name"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "drawn blocks not signed off:$$failed"; exit 1; fi
+
+# the gain cells line their tap inputs up with the ladder's taps, read from ladder.mag
+build/layout/gain_cells.gds: build/layout/ladder.gds
 
 # Magic waits on its console after a script error, so stdin is closed and the GDS is checked
 build/layout/%.gds: layout/%.tcl
