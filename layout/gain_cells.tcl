@@ -24,7 +24,6 @@ set holdoffs {
     {HOLD3B 0.42 8    1  HOLD3_1 IB1 VSS}
 }
 
-
 # every coordinate is snapped to the 5 nm grid
 proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
@@ -111,9 +110,8 @@ proc resistor_cell {name w l legs} {
     if {![info exists devices($name)]} {
         load $name -silent
         box values 0 0 0 0
-        sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]_draw \
-            [dict merge [sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]_defaults] \
-            [dict create w $w l $l nx $legs guard 0]]
+        set kind sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+        ${kind}_draw [dict merge [${kind}_defaults] [dict create w $w l $l nx $legs guard 0]]
         save $name
 
         # metal1 over each head contact, which Magic keeps as several rectangles
@@ -129,7 +127,7 @@ proc resistor_cell {name w l legs} {
             }
             lappend heads [bounds $pieces]
         }
-        set devices($name) [dict create heads $heads body [bounds [shapes $name ppolyres]]]
+        set devices($name) [dict create heads $heads]
     }
     return $devices($name)
 }
@@ -304,20 +302,18 @@ proc centre_of {span} {
     return [expr {([lindex $span 2] + [lindex $span 3]) / 2}]
 }
 
-# south devices: R_ISOk under the east end of cell k, hold-offs packed west of R_ISO3.
-# A resistor is turned a quarter (north head east), so x' = y and y' = -x.
+# R_ISOk under the east end of cell k, turned a quarter (north head east: x' = y, y' = -x)
 set south {}
 foreach k {0 1 2 3} {
     lassign [lindex $isolation $k] w l
     set name gain_cells_iso[string map {. p} $l]
     set geometry [resistor_cell $name $w $l 1]
-    lassign [dict get $geometry body] bx1 by1 bx2 by2
     set heads [lsort -real -index 1 [dict get $geometry heads]]
-    set length [expr {[lindex $heads end 3] - [lindex $heads 0 1]}]
     set east_end [expr {[centre_of [span_of replica $k]] - 1.5}]
     lappend south [list iso $k $name [expr {$east_end - [lindex $heads end 3]}] $geometry]
 }
-# free stretches of the device band between the R_ISOs, east of R_ISO0
+
+# hold-offs fill the stretches between the R_ISOs from the east
 proc iso_extent {item} {
     set heads [lsort -real -index 1 [dict get [lindex $item 4] heads]]
     set x [lindex $item 3]
@@ -354,6 +350,7 @@ set load [resistor_cell gain_cells_load $w $l $count]
 set vss_strap {0.5 2.5}
 set device_floor 3.6
 set device_top 0
+set hold_y {}
 foreach item $hold_placed {
     set geometry [lindex $item 4]
     set y [expr {$device_floor - [dict get $geometry ring_bottom]}]
@@ -381,7 +378,7 @@ set strap_bottom [expr {$track_floor + [llength $nets] * $track_pitch + 0.8}]
 set strap_height 2
 set probe [lindex $groups 0 2]
 set row_y [expr {$strap_bottom + $strap_height + 0.16 - [dict get $probe in_bottom]}]
-foreach key {in_bottom in_top cas_bottom cas_top ring_bottom ring_top} {
+foreach key {in_bottom in_top cas_bottom cas_top} {
     set row($key) [expr {$row_y + [dict get $probe $key]}]
 }
 set strap_top [expr {$row(in_bottom) - 0.16}]
@@ -421,7 +418,7 @@ foreach piece $pieces {
 }
 rect m4 0 $band_y1 $row_east $band_y2
 
-# gate straps, drain straps between input and cascode, cascode drain bands
+# gate straps, middle-node straps between input and cascode, the replicas' drain bands
 foreach span $spans {
     lassign $span role k x1 x2 members offsets
     if {$role eq "dummy"} {
@@ -668,12 +665,12 @@ pin 11 VDD m4 $load_west [expr {$north_edge - 2}] [expr {$load_west + 2}] $north
 pin 12 VSS m4 $west1 $south1 $west2 $south2
 
 foreach tap {T0 T1 T2 T3} {
-    puts [format "%s input at x = %.2f um (ladder tap at %.2f um)" $tap $tap_land($tap) $tap_x($tap)]
+    puts [format "%s input at x = %.3f um (ladder tap at %.3f um)" $tap $tap_land($tap) $tap_x($tap)]
 }
 foreach net {IB0 IB1 IB2 IB3} {
-    puts [format "%s at the east edge, y = %.2f um" $net [lindex $track($net) 0]]
+    puts [format "%s at the east edge, y = %.3f to %.3f um" $net {*}$track($net)]
 }
-puts [format "OUT at x = %.2f um on the north edge" $out_pin]
+puts [format "OUT at x = %.3f um on the north edge" $out_pin]
 
 units microns
 select top cell

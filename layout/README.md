@@ -58,6 +58,96 @@ Magic counts the metal4 top plate over the metal3 bottom plate of every MIM as w
 
 The C_IN bottom plates add about 8 fF per pF of C_IN from IN to ground. With the extracted ladder in place of its schematic, the worst S11 of the whole LNA (`ac` bench, from a scratch copy of `signoff/noon_ladder.toml` with the ladder's layout) moved from -13.97 to -12.55 dB at tt and from -12.77 to -11.48 dB at ss_cold. The other corners and the other benches were not run with the extracted ladder. At 70 to 120 pF the bottom plates would add 0.6 to 1.0 pF at RFIN.
 
+## Gain cells
+
+![gain cells](../doc/layout_gain_cells.png)
+
+The gain cells (`layout/gain_cells.tcl`) are 422.24 um wide and 47.61 um tall. Their west edge is the ladder's, so the block sits directly north of the ladder with each tap input over the ladder's tap. From south to north it holds a VSS strap, a band with R_ISO0 to R_ISO3 and the hold-offs, the IBk tracks, one row with every input device and cascode, the VCAS strap, the OUT strap, R_L and the VDD strap.
+
+Each cell is split into legs, which LVS merges. A leg is an input device of 30 fingers of 4/0.15 um with every gate contacted on its south side, and a cascode of the same fingers directly above it with every gate contacted on its north side. The input's drain columns run straight up in metal1 into the cascode's source columns, and a metal1 strap between the two devices joins the middle node of all legs of one cell. Each device has its own p+ guard ring, shared with its neighbours, so the row is tied to the substrate every 15.54 um.
+
+| Group | Legs | Fingers of 4/0.15 um, input and cascode each |
+|---|---|---|
+| cell 0 | 10 | 300 |
+| replica 0 | 1 | 2 |
+| cells 1, 2 and 3 | 5 each | 150 each |
+| replicas 1, 2 and 3 | 1 each | 1 each |
+| dummies | 9 | 2 each, every terminal on VSS |
+
+The row runs west to east as dummy, cell 0, dummy, replica 0, dummy, cell 1, dummy, replica 1 and so on, ending with a dummy after replica 3. A replica is a leg of the cell's own finger, so each cell is exactly 150 replicas in parallel, and every end of a cell and both sides of a replica see a dummy with the same guard ring between. LVS drops the 36 dummy devices as shorted. The generator places the contacts of a one-finger device 0.22 um from its gate and those of a multi-finger device 0.24 um, so the replicas of cells 1 to 3 have slightly smaller drain and source areas than a cell finger.
+
+| Net | Wiring |
+|---|---|
+| VSS | metal2 band over the input devices, with via1 on every source column and guard ring side, under a metal3 and metal4 plate; bars at both ends down to a metal3 strap along the south edge, which serves the hold-offs |
+| D0 to D3 | metal1 only, between each input and its cascode |
+| OUT | a metal3 riser from every cascode drain column straight north into the OUT strap (metal3 and metal4), so no metal lies over the cascodes' middle-node columns |
+| VCAS | metal2 strap over the cascode gate bars, out to the east edge |
+| T0 to T3 | metal2 strap under the gate bars of the cell; the tap rises from the south edge into it |
+| IB0 to IB3 | metal3 track from the east edge to the replica, R_ISO and hold-offs that use it; the replica's drain comes down in metal3 through an opening in the VSS plate |
+| VDD | metal3 and metal4 strap over the far heads of R_L |
+
+R_ISOk is turned a quarter and lies under the east end of cell k, with its west head rising into the Tk strap. The hold-offs fill the stretches between the R_ISOs from the east, and their own nets (HOLD1_1 and so on) take short tracks beside the IBk tracks. R_L is one generator cell of 12 legs of 5.73/10.5 um over the west end of the OUT strap.
+
+| Port | Layer | Place |
+|---|---|---|
+| T0, T1, T3 | metal4 | south edge, centred 126.495, 179.79 and 379.59 um from the west edge |
+| T2 | metal5 | south edge, centred 290.79 um from the west edge |
+| IB0 to IB3 | metal3 | east edge, tracks 0.5 um wide from y = 10.145, 11.245, 12.345 and 13.445 um |
+| VCAS | metal2 | east edge, the VCAS strap |
+| OUT | metal4 | north edge, centred 85.6 um from the west edge |
+| VDD | metal4 | north edge, the VDD strap over R_L |
+| VSS | metal4 | south-west corner, the west VSS bar |
+
+Every size stands at the top of the script: the finger (`finger_w`, `finger_l`), the fingers of a leg and of a dummy, the widths of the cells and of the replicas, R_ISO, R_L and a table of the hold-offs with their nets, so that a change of size is a change of one line. The script stops with a message when a width is not a whole number of legs or fingers, when the hold-offs do not fit between the R_ISOs, or when two tap jogs on one layer would cross. The tap positions and layers are read from the labels in `build/layout/ladder.mag`, against the ladder's bounding box. A tap that does not lie over its own cell jogs once along the device band. With cell 0 at 2400 um (replica 16 um) the block grows to 578.6 um and T1 to T3 jog; that drawing passed Magic's full rules and was not taken further, since no schematic has those sizes.
+
+The schematic holds no capacitor in the gain cells, so VCAS is decoupled by the MIM in cascode_bias and, inside the block, only by its 154 fF of wiring to VSS.
+
+## Gain cell results
+
+These figures come from one `signoff run signoff/gain_cells.toml -j 1`, with the row simulated on the extracted gain cells and ladder. The run took 2 min 4 s, the drawing 1 s.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no errors |
+| LVS | match, 28 devices after merging, with the 36 dummy devices dropped |
+| Cell current over 150 IBk, worst of cells 0 to 3 (row, 0.9 to 1.1) | tt 1.008, ss_cold 0.995, ss_hot 1.003, ff_hot 1.042 |
+| OUT over RFIN at 770 MHz, cell 0 on (printed) | tt 15.94, ss_cold 16.59, ss_hot 14.16, ff_hot 14.30 dB |
+
+The bench (`benches/gain_cells_block.sp`) takes VBN from the ITAIL fixture into a 20/1 diode and feeds one IBk at a time with 100 uA from a pfet_01v8 mirror. R_L is the block's only load on VDD, so the block's supply current, through a 0 V source, is the current of the cell under test, and IBk is measured through a 0 V source too. VCAS comes from the cascode_bias schematic and RFIN is terminated by the termination schematic (both from `make netlist`) with the 32 nH coil, and OUT carries 1 pF for the buffer. With ten mismatch samples at tt the ratio spreads from 0.81 to 1.12 on the layout and from 0.90 to 1.19 on the schematic, which the row does not cover (`doc/notes/cells-replica-mismatch.md`).
+
+Extracted capacitance between nets of the gain cells, from the same run:
+
+| Between | Extracted |
+|---|---|
+| T0 and OUT | 0.08 fF |
+| T1, T2 or T3 and OUT | 0.04 fF each |
+| one tap and another | none |
+| T0 and VSS | 118 fF |
+| T1, T2 or T3 and VSS | 61 fF each |
+| Tk and its middle node Dk | 27 fF (T0), 13 fF (T1 to T3) |
+| Tk and VCAS | 1.1 fF (T0), 0.5 fF (T1 to T3) |
+| a tap and an IBk | 0.75 fF at most (T3 and IB3) |
+| VCAS and OUT | 169 fF |
+| VCAS and VSS | 154 fF |
+| OUT and Dk | 226 fF (D0), 113 fF (D1 to D3) |
+| OUT and VSS | 89 fF |
+
+Most of the capacitance between Dk and OUT lies between the cascode's own columns, a drain beside a source 0.25 um apart over 4 um. Taking OUT off a metal2 band over the cascodes into risers over its own columns removed only 20 fF of the 246 fF at D0.
+
+With the extracted gain cells in place of their schematic (wire-load estimates included) in a scratch copy of `signoff/noon_ladder.toml`, the `ac` and `noise` benches gave the figures below. The other blocks were schematics, and no other bench was run.
+
+| Row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Gain at VCTRL_MIN, 470 MHz | 22.98 (22.1) | 25.67 (25.1) | 18.59 (18.0) | 18.46 (18.1) |
+| Gain at VCTRL_MIN, 770 MHz | 22.03 (21.4) | 24.29 (24.1) | 17.73 (17.2) | 17.82 (17.6) |
+| Gain at VCTRL_MAX, 770 MHz | -30.32 (-30.4) | -28.18 (-28.0) | -31.59 (-33.2) | -32.47 (-32.6) |
+| Worst S11 | -13.16 (-14.0) | -12.13 (-12.7) | -14.07 (-14.8) | -13.86 (-14.6) |
+| Noise figure at VCTRL_MIN, 770 MHz | 5.36 (5.80) | 4.38 (4.76) | 7.12 (7.64) | 6.86 (7.16) |
+
+Figures in parentheses are the schematic's, from the project's README. Part of the lower noise figure comes from the netlist and not from the drawing: an input device written as 300 one-finger devices, as Magic extracts it, showed 6 to 8 % less input-referred noise resistance at 15 mA than the same device written with nf = 300 (a scratch bench at tt and ss_hot). The extraction holds no wire resistance either, and the noise bench's share report could not run because it names schematic devices. The noise figure at ss_hot and ff_hot stays over 6 dB.
+
+Four things in this flow were not obvious. Magic's `units microns`, left set after reading the ladder's bounding box, makes the generators draw devices with neither contacts nor guard ring, so the script sets `units default` again. Magic keeps a head's metal1 as several rectangles, so the script finds a resistor's heads by their contacts. A bench that uses a listed cell with no layout makes its row "met on the schematic", which fails, so the bench includes the schematics of cascode_bias and termination as fixtures. With every gate contacted on one side (`min_allc 0`), the generator's contact pads lie closer than the poly and li spacing at the 0.48 um finger pitch, so the script joins them into one bar of poly, li and metal1.
+
 ## Adding a block
 
 A block needs a script `layout/BLOCK.tcl` that writes `build/layout/BLOCK.gds` (and its .mag files), a line `DRAWN += BLOCK` in the Makefile, and `signoff/BLOCK.toml` with the four corners, the block's layout and LVS netlist, and a bench with one row on the block alone. A core that places drawn blocks also needs a prerequisite line such as `build/layout/core.gds: build/layout/ladder.gds`, and its script reads the blocks' .mag files from `build/layout/`.
