@@ -104,7 +104,7 @@ The schematic holds no capacitor in the gain cells, so VCAS is decoupled by the 
 
 ## Gain cell results
 
-These figures come from one `signoff run signoff/gain_cells.toml -j 1`, with the row simulated on the extracted gain cells and ladder. The run took 2 min 4 s, the drawing 1 s.
+These figures come from one `signoff run signoff/gain_cells.toml -j 1`, with the row simulated on the extracted gain cells and ladder. The run took 2 min 18 s, and drawing the block takes about 1 s.
 
 | Check | Result |
 |---|---|
@@ -134,7 +134,7 @@ Extracted capacitance between nets of the gain cells, from the same run:
 
 Most of the capacitance between Dk and OUT lies between the cascode's own columns, a drain beside a source 0.25 um apart over 4 um. Taking OUT off a metal2 band over the cascodes into risers over its own columns removed only 20 fF of the 246 fF at D0.
 
-With the extracted gain cells in place of their schematic (wire-load estimates included) in a scratch copy of `signoff/noon_ladder.toml`, the `ac` and `noise` benches gave the figures below. The other blocks were schematics, and no other bench was run.
+With the extracted gain cells in place of their schematic netlist (which carries wire-load estimates), the `ac` and `noise` benches of the whole LNA, run one corner at a time through `signoff sim` on a scratch copy of `signoff/noon_ladder.toml`, gave the figures below. The other blocks were schematics, and no other bench was run. The noise figure was worked out by `scripts/noise_figure.tcl` from the bench's log alone, because its share report names schematic devices, which the extracted netlist renumbers.
 
 | Row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -144,7 +144,7 @@ With the extracted gain cells in place of their schematic (wire-load estimates i
 | Worst S11 | -13.16 (-14.0) | -12.13 (-12.7) | -14.07 (-14.8) | -13.86 (-14.6) |
 | Noise figure at VCTRL_MIN, 770 MHz | 5.36 (5.80) | 4.38 (4.76) | 7.12 (7.64) | 6.86 (7.16) |
 
-Figures in parentheses are the schematic's, from the project's README. Part of the lower noise figure comes from the netlist and not from the drawing: an input device written as 300 one-finger devices, as Magic extracts it, showed 6 to 8 % less input-referred noise resistance at 15 mA than the same device written with nf = 300 (a scratch bench at tt and ss_hot). The extraction holds no wire resistance either, and the noise bench's share report could not run because it names schematic devices. The noise figure at ss_hot and ff_hot stays over 6 dB.
+Figures in parentheses are the schematic's, from the project's README. Part of the lower noise figure comes from the netlist and not from the drawing: an input device written as 300 one-finger devices, as Magic extracts it, showed 6 to 8 % less input-referred noise resistance at 15 mA than the same device written with nf = 300 (a scratch bench at tt and ss_hot). The extraction holds no wire resistance either, so the source and drain metal of the cells adds nothing. The noise figure at ss_hot and ff_hot stays over 6 dB.
 
 Four things in this flow were not obvious. Magic's `units microns`, left set after reading the ladder's bounding box, makes the generators draw devices with neither contacts nor guard ring, so the script sets `units default` again. Magic keeps a head's metal1 as several rectangles, so the script finds a resistor's heads by their contacts. A bench that uses a listed cell with no layout makes its row "met on the schematic", which fails, so the bench includes the schematics of cascode_bias and termination as fixtures. With every gate contacted on one side (`min_allc 0`), the generator's contact pads lie closer than the poly and li spacing at the 0.48 um finger pitch, so the script joins them into one bar of poly, li and metal1.
 

@@ -9,8 +9,8 @@ The replicas are 8/0.15 (cell 0) and 4/0.15 (cells 1 to 3), one or two fingers o
 | 2 | 0.94 to 1.12, sigma 0.057 | 0.93 to 1.08, sigma 0.049 |
 | 3 | 0.90 to 1.14, sigma 0.066 | 0.91 to 1.12, sigma 0.069 |
 
-Nominal ratios are 1.00 to 1.03 at every corner, on both.
+Without mismatch the ratios are 1.00 to 1.03 on the schematic and 0.995 to 1.042 on the extracted layout at the four corners (`signoff run signoff/gain_cells.toml`).
 
-Cause: a replica of 0.6 or 1.2 um2 of gate carries the mismatch of one or two fingers into the whole cell, while the cell's 150 or 300 fingers average theirs out. The spread is the same on the schematic and on the layout, so the drawing does not cause it and cannot remove it.
+Cause: a replica of 0.6 or 1.2 um2 of gate carries the mismatch of one or two fingers into the whole cell, while the cell's 150 or 300 fingers average theirs out. The spread is of the same size on the schematic and on the extracted layout, so the drawing does not cause it and cannot remove it.
 
 Fix: the replica must grow in the schematic at the same finger, which keeps the ratio geometric only if the cell grows with it or IBk does. Until then the block's own row (`replica_ratio` in `signoff/gain_cells.toml`) holds the nominal ratio only, and with gm growing as the square root of the current a ratio of 1.19 moves that cell's gain by about 0.8 dB (estimated, not simulated), which the gain law sees as an error of one tap.
