@@ -104,7 +104,7 @@ The schematic holds no capacitor in the gain cells, so VCAS is decoupled by the 
 
 ## Gain cell results
 
-These figures come from one `signoff run signoff/gain_cells.toml -j 1`, with the row simulated on the extracted gain cells and ladder. The run took 2 min 18 s, and drawing the block takes about 1 s.
+These figures come from one `signoff run signoff/gain_cells.toml -j 1`, with the row simulated on the extracted gain cells and ladder. The run took 2 min 18 s, and drawing the block takes about 1 s. `make layout`, which draws and signs off the ladder and the gain cells with `-j 2`, took 1 min 41 s.
 
 | Check | Result |
 |---|---|
