@@ -29,7 +29,17 @@ PYTHON_EXE ?= python3
 
 .PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean layout draw layout-png
 
-netlist: $(NETLISTS) $(LVS_NETLISTS)
+netlist: $(NETLISTS) $(LVS_NETLISTS) $(NETLIST_DIR)/core.spice $(LVS_DIR)/core.spice
+
+# the core is hand-written SPICE over three leaf cells: the simulation netlist holds
+# the core alone (its leaves are listed cells), the LVS netlist the whole hierarchy
+$(NETLIST_DIR)/core.spice: spice/core.spice
+	@mkdir -p $(NETLIST_DIR)
+	cp $< $@
+
+$(LVS_DIR)/core.spice: spice/core.spice $(LVS_DIR)/ladder.spice $(LVS_DIR)/gain_cells.spice $(LVS_DIR)/steering.spice
+	@mkdir -p $(LVS_DIR)
+	cat $(LVS_DIR)/ladder.spice $(LVS_DIR)/gain_cells.spice $(LVS_DIR)/steering.spice $< > $@
 
 # xschem writes no netlist unless HOME holds a .xschem folder
 $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

@@ -54,11 +54,10 @@ foreach step 40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80
   let icell[1] = @m.xcells.xm_in1.msky130_fd_pr__nfet_01v8[id]
   let icell[2] = @m.xcells.xm_in2.msky130_fd_pr__nfet_01v8[id]
   let icell[3] = @m.xcells.xm_in3.msky130_fd_pr__nfet_01v8[id]
-  let ihold = vector(4)
+  * only cells 0 and 1 have hold-offs: an earlier tap must stay off at VCTRL_MAX
+  let ihold = vector(2)
   let ihold[0] = @m.xcells.xm_hold0.msky130_fd_pr__nfet_01v8[id]
   let ihold[1] = @m.xcells.xm_hold1.msky130_fd_pr__nfet_01v8[id]
-  let ihold[2] = @m.xcells.xm_hold2.msky130_fd_pr__nfet_01v8[id]
-  let ihold[3] = @m.xcells.xm_hold3.msky130_fd_pr__nfet_01v8[id]
   let vdsat = vector(4)
   let vdsat[0] = @m.xcells.xm_in0.msky130_fd_pr__nfet_01v8[vdsat]
   let vdsat[1] = @m.xcells.xm_in1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -79,13 +78,15 @@ foreach step 40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80
     let frac = ib[k] / 100u
     if frac ge 0.01
       let ratio = icell[k] / (150 * ib[k])
-      let share = ihold[k] / ib[k]
       echo "cell{$&k}_ratio_$label = $&ratio"
-      echo "holdoff{$&k}_share_$label = $&share"
+      if k lt 2
+        let share = ihold[k] / ib[k]
+        echo "holdoff{$&k}_share_$label = $&share"
+        let holdoff_max = max(holdoff_max, share)
+      end
       if abs(ratio - 1) gt abs(ratio_worst - 1)
         let ratio_worst = ratio
       end
-      let holdoff_max = max(holdoff_max, share)
       let m = vds[k] - vdsat[k]
       if m lt margin
         let margin = m

@@ -675,158 +675,6 @@ C {devices/lab_pin.sym} 20 1530 3 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l148 lab=H1}
 C {devices/lab_pin.sym} 20 1500 2 0 {name=l149 lab=VSS}
 T {2x the net current} 30 1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 350 1500 0 0 {name=M_ON0
-W=0.94
-L=0.15
-nf=1
-mult=1
-ad=0.2726
-pd=2.46
-as=0.2726
-ps=2.46
-nrd=0.308511 nrs=0.308511
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 370 1470 1 0 {name=l150 lab=HP0}
-C {devices/lab_pin.sym} 370 1530 3 0 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 330 1500 0 0 {name=l152 lab=IB0}
-C {devices/lab_pin.sym} 370 1500 2 0 {name=l153 lab=VSS}
-T {about 1/10 of replica 0} 380 1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1500 0 0 {name=M_HPD0
-W=2
-L=0.5
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 1530 3 0 {name=l154 lab=HP0}
-C {devices/lab_pin.sym} 720 1470 1 0 {name=l155 lab=VDD}
-C {devices/lab_pin.sym} 680 1500 0 0 {name=l156 lab=HP0}
-C {devices/lab_pin.sym} 720 1500 2 0 {name=l157 lab=VDD}
-T {mirror input} 730 1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 1500 0 0 {name=M_HP2
-W=2
-L=0.5
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1070 1530 3 0 {name=l158 lab=H2}
-C {devices/lab_pin.sym} 1070 1470 1 0 {name=l159 lab=VDD}
-C {devices/lab_pin.sym} 1030 1500 0 0 {name=l160 lab=HP0}
-C {devices/lab_pin.sym} 1070 1500 2 0 {name=l161 lab=VDD}
-T {i0/10 into h2} 1080 1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=M_BL1B
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.690476 nrs=0.690476
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 1470 1 0 {name=l162 lab=H2}
-C {devices/lab_pin.sym} 1420 1530 3 0 {name=l163 lab=VSS}
-C {devices/lab_pin.sym} 1380 1500 0 0 {name=l164 lab=IB1}
-C {devices/lab_pin.sym} 1420 1500 2 0 {name=l165 lab=VSS}
-T {i1/10, cell 2 free while i1 > i0} 1430 1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 1500 0 0 {name=M_HD2
-W=1
-L=0.15
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1770 1470 1 0 {name=l166 lab=H2}
-C {devices/lab_pin.sym} 1770 1530 3 0 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 1730 1500 0 0 {name=l168 lab=H2}
-C {devices/lab_pin.sym} 1770 1500 2 0 {name=l169 lab=VSS}
-T {net current to a gate voltage} 1780 1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=M_OFS2
-W=0.42
-L=8
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.690476 nrs=0.690476
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 1470 1 0 {name=l170 lab=H2}
-C {devices/lab_pin.sym} 2120 1530 3 0 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 2080 1500 0 0 {name=l172 lab=VCAS}
-C {devices/lab_pin.sym} 2120 1500 2 0 {name=l173 lab=VSS}
-T {about 2 ua, as ofs0} 2130 1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2450 1500 0 0 {name=M_HOLD2
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd=0.58 nrs=0.58
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2470 1470 1 0 {name=l174 lab=IB2}
-C {devices/lab_pin.sym} 2470 1530 3 0 {name=l175 lab=VSS}
-C {devices/lab_pin.sym} 2430 1500 0 0 {name=l176 lab=H2}
-C {devices/lab_pin.sym} 2470 1500 2 0 {name=l177 lab=VSS}
-T {half the net current} 2480 1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M_HOLD3
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.690476 nrs=0.690476
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1770 1 0 {name=l178 lab=IB3}
-C {devices/lab_pin.sym} 20 1830 3 0 {name=l179 lab=VSS}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l180 lab=IB0}
-C {devices/lab_pin.sym} 20 1800 2 0 {name=l181 lab=VSS}
-T {about i0/50} 30 1835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 350 1800 0 0 {name=R_L
 W=5.73
 L=21.7

@@ -33,3 +33,9 @@ The scratch deck `holdoff` runs the `gain_cells` bench circuit at 17 VCTRL point
 In the transient of the `function` bench circuit (scratch deck `steps`, runs F4_steps_*), T0 is at 14 to 112 mV at the end of the 0.70 VDD step and below 5 mV at the end of the 0.80 VDD step, and T1 is below 13 mV at the end of the 0.80 VDD step, at every corner.
 
 Note that below 1 % of the tail a cell now follows its own IBk until its hold-off takes over, where the first cut cut it off. At tt the gain at 0.65 VDD is 0.7 dB higher than in the first cut, which is the current that the cell 1 hold-off no longer takes. The law calculation and the trim constants should be taken again from these cells.
+
+## Cells 2 and 3 lost their hold-offs
+
+With the redesigned steering, pairs 2 and 3 sit behind the control attenuator and their transitions are about twice as wide, so at the hot corners cell 2 still carries about 1 % of the tail at 0.425 VDD and cell 3 about 1.5 % at 0.525 VDD. The difference-gated hold-off of cell 2 (engaged once IB0 exceeds IB1) then took 78 % of IB2 at 0.425 VDD at ss_hot, and the plain hold-off of cell 3 took 15 % of IB3 at 0.525 VDD at ss_hot and 13 % at ff_hot (`gain_cells`, schematic).
+
+A hold-off is needed only where an earlier tap must not reach OUT, that is for cells 0 and 1 toward VCTRL_MAX. Cells 2 and 3 sit on taps 38 and 57 dB below tap 0, so their small currents at high gain add nothing that matters to the gain or the noise. Their hold-offs (M_ON0, M_HPD0, M_HP2, M_BL1B, M_HD2, M_OFS2, M_HOLD2 and M_HOLD3) are removed, and T2 and T3 follow their own IBk. The largest hold-off share is now 0.99 % (ss_hot), 0.27 % (ff_hot) and below 0.001 % at tt and ss_cold. Gain, S11, the noise figure at ss_hot and the function span did not move by more than 0.02 dB (ac at tt and ss_cold, noise at ss_hot, function at tt, scratch copies of the netlists).
