@@ -49,6 +49,6 @@ Three crossings miss a row:
 
 - **ss_hot_high**: the gain at VCTRL_MAX reads -23.70 dB against the specification's -27 dB. The hot corner widens the pairs by about 1.36, so pair 3, 0.134 VDD short of VCTRL_MAX behind its 0.56 attenuator, still leaves cell 2 about 8 % of the tail, and tap 2 is 19 dB above tap 3. That alone lifts the gain at VCTRL_MAX by about 6 dB over cell 3 alone. The high resistors then add the 4 to 5 dB of load gain that the locked hot corner (resistors low) does not have. The mend is a narrower pair 3 (its own attenuator near 0.8, which leaves cell 2 about 3 % and gains about 3.4 dB) together with VR3 about 0.01 VDD lower. It changes the law and the steering's drawing, and is not made in this revision. The case stands in `signoff/pending`.
 - **ff_hot_lowv**: the gain at VCTRL_MAX is -27.10 dB, inside its limit by 0.1 dB, and the cell 1 hold-off takes 5.4 % of IB1 at VCTRL_MAX against 5 %. It is listed with the first case, because the same narrower pair 3 moves both.
-- **fs_hot**: with fast pfets at 85 C and 1.98 V, the output mirror of IB0 leaks about 1 uA (1 % of the tail) when its pairs carry nothing, because the follower holds the mirror's gate only about 0.45 V below VDD. The cell 0 hold-off sinks all of it from 0.625 VDD up, as it must for the gain at VCTRL_MAX (-32.24 dB there), but the hold-off row counts IB0 as a cell that still carries 1 % of the tail, so it reads 1.0 against 0.05. The mend is a weak pull-up on each mirror gate, or a follower of nfet_01v8 whose larger shift turns the mirror fully off. It stands in `signoff/pending`.
+- **fs_hot**: with fast pfets at 85 C and 1.98 V, the output mirrors of IB0 and IB1 leak about 1 uA (1 % of the tail) when their pairs carry nothing, because the follower holds a mirror's gate only about 0.45 V below VDD. The cell 0 hold-off sinks all of IB0 from 0.625 VDD up and the cell 1 hold-off all of IB1 at VCTRL_MAX, as they must for the gain at VCTRL_MAX (-32.24 dB there), but the hold-off row counts such a cell as one that still carries 1 % of the tail, so it reads 1.0 against 0.05. The mend is a weak pull-up on each mirror gate, or a follower of nfet_01v8 whose larger shift turns the mirror fully off. It stands in `signoff/pending`.
 
 The other crossings meet every row that their benches print. S11 is -12.3 dB or better everywhere, the gain at VCTRL_MIN is 16.8 dB or more, and every input device keeps 0.18 V or more above saturation.
