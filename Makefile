@@ -22,6 +22,7 @@ CORNER_NAME := $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNE
 DRAWN += ladder
 DRAWN += steering
 DRAWN += gain_cells
+DRAWN += core
 
 LAYOUT_JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -87,6 +88,9 @@ check: test signoff
 	@cat signoff/pending
 
 draw: $(DRAWN:%=build/layout/%.gds)
+
+# the gain cells line their taps up with the ladder's, and the core places all three
+build/layout/core.gds: build/layout/ladder.gds build/layout/gain_cells.gds build/layout/steering.gds
 
 # every drawn block, then its own sign-off: DRC, LVS, extraction and its row
 layout: netlist draw
