@@ -23,11 +23,12 @@ any of them.
        the tail. Tap 2 is 16 dB hotter than tap 3 and the minimum gain is -20 to
        -24 dB against -27 dB.
      - serious
-     - Switch points moved down (0.430, 0.566 and 0.669 VDD at code 4). Cell 2
-       carries at most 1 % of the tail at VCTRL_MAX at every code. The ladder
-       spans about 52 dB.
-     - ``ac`` gain_min_770_db at every corner. ``steering`` prints
-       ib2_frac_max, held by the row cell2_share_at_max.
+     - Switch points moved down (0.424 and 0.440 VDD for the two head pairs,
+       0.541 and 0.663 VDD seen from VCTRL for pairs 2 and 3). The ladder spans
+       about 57 dB. The 1 % rule on cell 2 was later dropped (row 19).
+     - ``ac`` gain_min_770_db at every corner, and the project row
+       gain_min_770_mismatch with ten samples at ss_cold. ``steering`` prints
+       ib2_frac_max.
    * - 2
      - With the switch points inside 0.49 to 0.75 VDD the gain is flat below
        about 0.44 VDD while the fitted line keeps falling, which gives 4.2 dB of
@@ -44,18 +45,20 @@ any of them.
        ss_cold to ss_hot while the spacing follows VDD. A placement that is
        straight at tt bends at the hot corner with the code held from 25 C.
      - serious
-     - The law calculation compared plain pairs with source degeneration in the
-       reference legs. Degeneration made the law worse in every placement tried,
-       so the pairs are plain and the drift is carried in the law budget. The
-       law row is still open (doc/notes/law-error.md).
+     - Degeneration in the reference legs made the law worse in every placement
+       tried. Pairs 2 and 3 are widened by a res_high_po attenuator instead, and
+       the calculation takes each corner's width from the transistors. The drift
+       stays in the law budget, and the law row is still open
+       (doc/notes/law-error.md).
      - ``trim`` at ss_cold and ss_hot with the code chosen at 25 C.
    * - 4
      - T0 charges C_IN and its own capacitance (about 27 pF) through R_ISO. With
        10 to 20 kohm the time constant is up to 0.65 us against a 0.5 us step,
        so span_db reads about 19 dB on a correct circuit.
      - serious
-     - R_ISO at T0 is about 2 kohm. A hold-off discharges an idle tap. Each
-       VCTRL step of the transient is held 1 us.
+     - R_ISO at T0 is about 2 kohm, and a power-on switch ties T0 to OUT for
+       about 0.7 us so that cell 0 charges C_IN as a diode. Each VCTRL step of
+       the transient is held 1 us.
      - ``function`` at every corner, printing t0_bias_end_step1 against
        t0_bias_dc.
    * - 5
@@ -63,8 +66,9 @@ any of them.
        termination carries (1 + Rs/R_T)^2. A 3 mA buffer on 106 ohm loads then
        gives 7.3 to 7.9 dB against 6 dB.
      - serious
-     - R_L about 55 ohm, cell 0 gm about 0.2 S, a 4.5 mA buffer, and cell 1
-       drawn small. R_T stays at the specified 50 ohm.
+     - Superseded by rows 21 and 26: C_IN 80 pF, cell 0 at 1404 um, R_L of
+       110 ohm beside a pfet load, a 4.0 mA buffer. R_T stays at the specified
+       50 ohm.
      - ``noise`` at every corner.
    * - 6
      - An instance temperature on an ngspice resistor does not change its noise
@@ -120,8 +124,8 @@ any of them.
      - moderate
      - VCAS is decoupled by a MIM. The bypass budget is -55 dB, with at most
        5 fF to OUT and 1 fF to OUTP or OUTN.
-     - ``ac`` gain_min_770_db on the extracted core (pending until the core is
-       drawn).
+     - ``ac`` gain_min_770_db on the extracted core at every corner, and the
+       extracted capacitance from T0 to OUT (layout/README.md).
    * - 14
      - A -40 dBm tone leaves about 0.1 mV of fundamental at VCTRL_MAX, near the
        transient's numerical floor.
@@ -134,9 +138,11 @@ any of them.
        coupling between separately extracted blocks. 100 fF from T0 wiring to
        OUT gives about -25 dB at VCTRL_MAX against -27 dB.
      - serious
-     - The ladder, gain cells and steering are to be extracted as one assembled
-       core, and ``ac`` and ``noise`` are to load that netlist at every corner.
-     - Pending with the drawn core (signoff/pending, layout_core).
+     - The ladder, gain cells and steering are drawn and placed as one core
+       (layout/core.tcl), which is extracted whole, and every bench of the whole
+       LNA loads that netlist at every corner.
+     - ``ac`` and ``noise`` in ``signoff/noon_ladder.toml`` on the extracted
+       core; ``signoff/core.toml`` for its DRC, LVS and own row.
    * - 16
      - Noise and gain were checked only at code 4, but a part trimmed to
        another code moves VR1 or VR3 and cell 0's share at VCTRL_MIN.
@@ -150,8 +156,8 @@ any of them.
        pairs' current and turns an earlier cell back on (about 10 % of the tail
        in cell 1 at VR3 with VDD at 1.62 V).
      - serious
-     - The pairs carry no degeneration. Where degeneration is used it goes only
-       in the reference legs, and the law calculation models it there.
+     - The pairs carry no degeneration. Pairs 2 and 3 are widened by an
+       attenuator ahead of their control gates, which carries no tail current.
      - ``steering`` prints every IBk/ITAIL across VCTRL at every corner.
    * - 18
      - The first cut's pairs switch over about 0.023 VDD against a spacing of
