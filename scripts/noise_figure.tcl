@@ -16,8 +16,10 @@ namespace eval noise_figure {
     variable reference_kelvin 290.0
     variable share_tolerance 0.01
 
-    # the first block whose pattern matches takes the device; a pattern
-    # without * names one device, which must be in the noise plot
+    # the first block whose pattern matches takes the device. A pattern
+    # without * names one device, which must be in the noise plot wherever
+    # its parent instance is; an extracted core has no such instances, and
+    # its devices all fall to the core
     variable blocks {
         termination  {xdut.xtermination.*}
         ladder       {xdut.xcore.xladder.*}
@@ -27,6 +29,7 @@ namespace eval noise_figure {
         cells_other  {xdut.xcore.xcells.*}
         cascode_bias {xdut.xcascode.*}
         steering     {xdut.xcore.xsteering.*}
+        core         {xdut.xcore.*}
         buffer       {xdut.xbuffer.*}
         coil         {xdut.rcoil}
         rest         {*}
@@ -154,7 +157,10 @@ proc noise_figure::block_shares {devices source_noise} {
         dict set sums $block 0.0
         foreach pattern $patterns {
             if {[string first * $pattern] < 0 && ![dict exists $devices $pattern]} {
-                fail "no device $pattern in the noise plot"
+                set parent [string range $pattern 0 [string last . $pattern]]
+                if {[llength [dict keys $devices $parent*]] > 0} {
+                    fail "no device $pattern in the noise plot"
+                }
             }
         }
     }

@@ -105,6 +105,7 @@ test noise-command-shares {the command prints the largest shares, F of the plott
     "f_share_cells_other = 0.10000"
     "f_share_cascode_bias = 0.02000"
     "f_share_steering = 0.03000"
+    "f_share_core = 0.00000"
     "f_share_buffer = 0.08000"
     "f_share_coil = 0.15000"
     "f_share_rest = 0.05000"
@@ -123,7 +124,10 @@ proc block_shares_of {log plot} {
 }
 test noise-blocks {each device goes to its block, MOS and resistor parts counted once} {
     block_shares_of nf_blocks.log noise_plot_blocks.txt
-} {4 2.7000 termination 0.4000 ladder 0.0000 cell0_input 0.6000 cell1_input 0.2000 loads 0.0700 cells_other 0.1000 cascode_bias 0.0200 steering 0.0300 buffer 0.0800 coil 0.1500 rest 0.0500}
+} {4 2.7000 termination 0.4000 ladder 0.0000 cell0_input 0.6000 cell1_input 0.2000 loads 0.0700 cells_other 0.1000 cascode_bias 0.0200 steering 0.0300 core 0.0000 buffer 0.0800 coil 0.1500 rest 0.0500}
+test noise-blocks-extracted {an extracted core has renumbered devices, which all fall to the core} {
+    block_shares_of nf_blocks.log noise_plot_blocks_extracted.txt
+} {4 2.7000 termination 0.4000 ladder 0.0000 cell0_input 0.0000 cell1_input 0.0000 loads 0.0200 cells_other 0.0000 cascode_bias 0.0200 steering 0.0000 core 0.9800 buffer 0.0800 coil 0.1500 rest 0.0500}
 test noise-blocks-within-tolerance {shares 0.5 % below F - 1 are accepted} {
     lindex [block_shares_of nf_blocks_near.log noise_plot_blocks.txt] 0
 } 4
