@@ -177,6 +177,13 @@ pin 9 OUT [port_at $cells_ports OUT $cells_dx $cells_dy]
 pin 10 VDD [port_at $cells_ports VDD $cells_dx $cells_dy]
 pin 11 VSS [port_at $steering_ports VSS $steering_dx $steering_dy]
 
+# inner nets named at the top, so benches can probe them as in the schematic
+foreach name {T0 T1 T2 T3} {
+    lassign [port_at $ladder_ports $name 0 0] layer x1 y1 x2 y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c [string map {metal m} $layer]
+}
+
 select top cell
 units microns
 puts "core: [box width] by [box height] um"

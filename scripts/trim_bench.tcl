@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts law.tcl]
 
 namespace eval trim_bench {
-    variable probe {@m.xdut.xcore.xcells.xm_in0.msky130_fd_pr__nfet_01v8[vth]}
+    variable probe {@m.xdut.xbuffer.xm1.msky130_fd_pr__nfet_01v8[vth]}
     variable law_steps {40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80}
     variable trim_steps {50 60 70}
 }
