@@ -1,5 +1,5 @@
 function: the whole LNA in a transient, supply ramp, VCTRL at VSS, the law's steps and VDD
-.include ../spice/testbed.spice
+.include ../spice/testbed_schematic.spice
 
 * 620 MHz tone at -30 dBm available from 50 ohm: EMF amplitude sqrt(8 x 50 ohm x P), 20 mV
 .param dbm = -30

@@ -1,5 +1,5 @@
 p1db: input 1 dB compression of noon_ladder at VCTRL_MAX, 770 MHz
-.include ../spice/testbed.spice
+.include ../spice/testbed_schematic.spice
 
 .param dbm = -25
 .param percent = 80

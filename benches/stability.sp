@@ -1,5 +1,5 @@
 stability: Rollett factor of noon_ladder from 10 MHz to 5 GHz at every VCTRL step
-.include ../spice/testbed.spice
+.include ../spice/testbed_schematic.spice
 
 .param percent = 40
 .param code = 4

@@ -28,7 +28,7 @@ proc trim_bench::write_deck {path header netlist code temperature supply steps} 
     puts $channel "trim bench run"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
-    puts $channel ".include [file join $::root spice testbed.spice]"
+    puts $channel ".include [file join $::root spice testbed_schematic.spice]"
     puts $channel {
 .param percent = 50
 .param code = 4
