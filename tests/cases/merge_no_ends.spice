@@ -1,0 +1,2 @@
+.subckt block A B G VSS
+X0 A G B VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5
