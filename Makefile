@@ -28,7 +28,7 @@ LAYOUT_JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean layout draw layout-png
+.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean layout draw extract layout-png
 
 netlist: $(NETLISTS) $(LVS_NETLISTS) $(NETLIST_DIR)/core.spice $(LVS_DIR)/core.spice
 
@@ -80,7 +80,7 @@ law:
 test:
 	tclsh tests/run.tcl
 
-signoff: netlist draw
+signoff: netlist draw extract
 	signoff run $(CONFIG)
 
 check: test signoff
@@ -92,8 +92,16 @@ draw: $(DRAWN:%=build/layout/%.gds)
 # the gain cells line their taps up with the ladder's, and the core places all three
 build/layout/core.gds: build/layout/ladder.gds build/layout/gain_cells.gds build/layout/steering.gds
 
+# the core as Magic extracts it, with the fingers of each transistor joined so that
+# the benches of the whole LNA run on it in reasonable time
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds scripts/merge_fingers.tcl $(LVS_DIR)/core.spice
+	signoff extract signoff/core.toml core
+	tclsh scripts/merge_fingers.tcl build/extracted/core.spice $@
+
 # every drawn block, then its own sign-off: DRC, LVS, extraction and its row
-layout: netlist draw
+layout: netlist draw extract
 	@failed=""; \
 	for name in $(DRAWN); do \
 	  signoff run signoff/$$name.toml -j $(LAYOUT_JOBS) || failed="$$failed $$name"; \

@@ -15,6 +15,15 @@ proc merge::fail {message} {
     return -code error -errorcode {MERGE INPUT} $message
 }
 
+# a SPICE number with its scale suffix, or an empty string
+proc merge::number {text} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        return ""
+    }
+    set scale [dict create "" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+    return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+}
+
 # SPICE lines with their continuations joined
 proc merge::logical_lines {text} {
     set lines {}
@@ -39,8 +48,9 @@ proc merge::parse_mos {line} {
     foreach word [lrange $words 6 end] {
         if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> key value]} { fail "cannot read '$word' in '$line'" }
         set key [string tolower $key]
-        if {![string is double -strict $value]} { fail "$key is '$value' in '$line'" }
-        dict set parameters $key $value
+        set number [number $value]
+        if {$number eq ""} { fail "$key is '$value' in '$line'" }
+        dict set parameters $key $number
     }
     foreach key {w l} {
         if {![dict exists $parameters $key]} { fail "no $key in '$line'" }

@@ -50,3 +50,6 @@ test merge-bad-count {a count of fingers that is no positive integer is refused}
     catch {merged_case merge_three_fingers.spice 0} message options
     dict get $options -errorcode
 } {MERGE INPUT}
+test merge-suffixes {numbers with scale suffixes are read at their value} {
+    lsearch -inline [devices [merged_case merge_suffixes.spice]] {X0 *}
+} {X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=713.4 ps=5062.68 w=20 l=0.5 nf=2}
