@@ -1,4 +1,4 @@
-gain_cells_block: cell current against 150 IBk and gain from RFIN to OUT, drawn gain cells on the drawn ladder
+gain_cells_block: cell current against 150 IBk from the supply current, and gain from RFIN to OUT, drawn gain cells on the drawn ladder
 
 .include ../spice/fixtures.spice
 
@@ -31,14 +31,16 @@ vm1 ib1s ib1 0
 vm2 ib2s ib2 0
 vm3 ib3s ib3 0
 
-* input: 50 ohm source, termination and the 32 nH coil of Q 15
+* input: 50 ohm source, termination and the 20 nH coil of Q 15
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 xterm rfin 0 termination
-lcoil rfin coil 32n
-rcoil coil 0 8.04
+lcoil rfin coil 20n
+rcoil coil 0 5.03
 
-* R_L is the block's only load on VDD, so vmdd carries the sum of the cell currents
+* vmdd carries the block's supply current: the cell under test through R_L and the
+* pfet load, the load's bias branch, which the copy of replica k sets to about IBk,
+* and, with cell 0 or 3 on, the hold-off mirrors (about IB0/5 or 3 IB3/4)
 vmdd vdd vddc 0
 xladder rfin t0 t1 t2 t3 0 ladder
 xcells t0 t1 t2 t3 ib0 ib1 ib2 ib3 vcas out vddc 0 gain_cells
@@ -55,7 +57,7 @@ foreach k 0 1 2 3
   reset
   op
   let ib = vm{$k}#branch
-  let ratio = vmdd#branch / (150 * ib)
+  let ratio = (vmdd#branch - ib) / (150 * ib)
   echo "cell{$k}_ratio = $&ratio"
   let ib_ua = ib * 1e6
   echo "ib{$k}_ua = $&ib_ua"

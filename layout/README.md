@@ -124,91 +124,102 @@ Most of VCTRL's and vca's capacitance lies inside the pair rows, where their gat
 
 ![gain cells](../doc/layout_gain_cells.png)
 
-The gain cells (`layout/gain_cells.tcl`) are 422.24 um wide and 47.61 um tall. Their west edge is the ladder's, so the block sits directly north of the ladder with each tap input over the ladder's tap. From south to north it holds a VSS strap, a band with R_ISO0 to R_ISO3 and the hold-offs, the IBk tracks, one row with every input device and cascode, the VCAS strap, the OUT strap, R_L and the VDD strap.
+The gain cells (`layout/gain_cells.tcl`) are 510.06 um wide and 74.08 um tall. The cell's origin is the ladder's north-west corner, so that the block placed there has each tap input directly over the ladder's tap, and it spans x = 253.47 to 763.52 um. From south to north it holds a VSS strap, a band with R_ISO0 to R_ISO3 and the hold-offs, eleven metal3 tracks, the gate straps, one row with every input device, cascode, replica and copy, the VCAS strap, the OUT strap, then R_L, XC_PB and the pfet load beside one another, and the VDD strap. The power-on path (R_POR, C_POR, the inverter and M_PRE0) lies west of the row.
 
-Each cell is split into legs, which LVS merges. A leg is an input device of 30 fingers of 4/0.15 um with every gate contacted on its south side, and a cascode of the same fingers directly above it with every gate contacted on its north side. The input's drain columns run straight up in metal1 into the cascode's source columns, and a metal1 strap between the two devices joins the middle node of all legs of one cell. Each device has its own p+ guard ring, shared with its neighbours, so the row is tied to the substrate every 15.54 um.
+Each cell is split into legs, which LVS merges. A leg is an input device of 30 fingers with every gate contacted on its south side, and a cascode of the same fingers directly above it with every gate contacted on its north side. The input's drain columns run straight up in metal1 into the cascode's source columns, and a metal1 strap between the two devices joins the middle node of all legs of one cell. Each device has its own p+ guard ring, shared with its neighbours of the same finger, so the row is tied to the substrate at every leg. The legs line up on the ring between input and cascode, so that a leg of 4.68 um fingers reaches 0.68 um further south and north than one of 4 um fingers. Where the finger changes, the legs stand 0.5 um apart with a ring side each.
 
-| Group | Legs | Fingers of 4/0.15 um, input and cascode each |
+| Group | Legs | Fingers, input and cascode each |
 |---|---|---|
-| cell 0 | 10 | 300 |
-| replica 0 | 1 | 2 |
-| cells 1, 2 and 3 | 5 each | 150 each |
-| replicas 1, 2 and 3 | 1 each | 1 each |
-| dummies | 9 | 2 each, every terminal on VSS |
+| cell 0 | 10 | 300 of 4.68/0.15 um |
+| replica 0 | 1 | 2 of 4.68/0.15 um |
+| cells 1, 2 and 3 | 5 each | 150 of 4/0.15 um |
+| replicas 1, 2 and 3 | 1 each | 1 of 4/0.15 um |
+| M_PC0 under M_PCC | 1 | 2 of 4.68/0.15 um |
+| M_PC1, M_PC2 and M_PC3 | 1 each | 1 of 4/0.15 um, the cascode above tied to PC |
+| dummies | 10 | 2 of the neighbouring cell's finger, every terminal on VSS |
 
-The row runs west to east as dummy, cell 0, dummy, replica 0, dummy, cell 1, dummy, replica 1 and so on, ending with a dummy after replica 3. A replica is a leg of the cell's own finger, so each cell is exactly 150 replicas in parallel, and every end of a cell and both sides of a replica see a dummy with the same guard ring between. LVS drops the 36 dummy devices as shorted. The generator places the contacts of a one-finger device 0.22 um from its gate and those of a multi-finger device 0.24 um, so the replicas of cells 1 to 3 have slightly smaller drain and source areas than a cell finger.
+The row runs west to east as dummy, cell 0, dummy, replica 0, dummy, cell 1, dummy, replica 1 and so on to the dummy after replica 3, then the copies M_PC1, M_PC2, M_PC3 and M_PC0 and a last dummy. A replica is a leg of its cell's own finger, so each cell is exactly 150 replicas in parallel, and every end of a cell and both sides of a replica see a dummy. The copies that bias the pfet load are the replicas' own fingers too, side by side at the east end, where PB leaves. LVS drops the dummies of both rows and the three tied cascodes as shorted.
+
+The pfet load lies north of the OUT strap in one n-well: a dummy, M_PLOAD in 5 legs of 30 fingers of 4/0.35 um, a dummy, M_PDIODE in 2 such fingers and a dummy, each dummy of 2 fingers with every terminal on VDD. The gates are contacted on the north side and joined by a metal2 collector (PB). Each load drain rises in metal3 from the south half of its column into the OUT strap and each load source from the north half into the PS strap (metal3 and metal4), which feeds the south heads of R_PS. R_PSD stands over the diode with its south head on the diode's source. The well is tied at both ends of the row to the VDD strap.
+
+XC_PB is eight MIMs of 25 by 25 um in a row between R_L and the pfet load, 1.2 um apart, which keeps each capacitor 1.34 um from any metal3 but its own plate. Each bottom plate reaches the VDD strap through its own via3 strip and metal4, and each top plate reaches PB through a metal4 tongue, a via4 beyond the capacitor and a metal5 bus over the MIMs, which comes down to the collector at its east end. R_L is one generator cell of 12 legs of 5.73/21.7 um with its south heads on the OUT strap.
+
+The hold-offs lie in the band between the R_ISOs, 3.5 um clear of the tap risers, in the order of the table in the script. Each nfet's ring goes to the VSS strap, and the five pfets (M_HP3, M_HP0, M_HP1, M_HPD0, M_HP2) share one n-well, tied through their rings and sources to a VDD track. M_ON0 and M_ON3 are fractions of a replica and are drawn at their own width. R_ISOk is turned a quarter and lies under the east end of cell k, with its west head rising into the Tk strap.
+
+R_POR is one snake drawn by the generator, 25 fingers of 0.69 by 48.15 um, which Magic extracts as one resistor of 1199.9 um. The generator draws a snake's heads without li or metal, so the script adds them. C_POR stands above the VSS strap with its strip on the strap, and its top plate joins PON in metal4. M_PRE0 lies west of the first dummy at the height of the inputs. Its two source columns join the T0 strap, run on west from cell 0, from the south, and its drain column rises north to the west end of the OUT strap, so T0 and OUT meet only inside the device.
 
 | Net | Wiring |
 |---|---|
-| VSS | metal2 band over the input devices, with via1 on every source column and guard ring side, under a metal3 and metal4 plate; bars at both ends down to a metal3 strap along the south edge, which serves the hold-offs |
-| D0 to D3 | metal1 only, between each input and its cascode |
-| OUT | a metal3 riser from every cascode drain column straight north into the OUT strap (metal3 and metal4), so no metal lies over the cascodes' middle-node columns |
-| VCAS | metal2 strap over the cascode gate bars, out to the east edge |
+| VSS | metal2 band over the input devices, with via1 on every source column and ring side, under a metal3 and metal4 plate; bars at both ends down to a metal3 strap along the south edge |
+| D0 to D3, PC | metal1 only, between each input and its cascode |
+| OUT | a metal3 riser from every cascode drain column north into the OUT strap (metal3 and metal4), which runs from M_PRE0's drain to PB's riser |
+| VCAS | metal2 strap over the live cascode gate bars, one level for each finger with a step over a dummy, out to the east edge and down to a track for the hold-offs |
 | T0 to T3 | metal2 strap under the gate bars of the cell; the tap rises from the south edge into it |
-| IB0 to IB3 | metal3 track from the east edge to the replica, R_ISO and hold-offs that use it; the replica's drain comes down in metal3 through an opening in the VSS plate |
-| VDD | metal3 and metal4 strap over the far heads of R_L |
-
-R_ISOk is turned a quarter and lies under the east end of cell k, with its west head rising into the Tk strap. The hold-offs fill the stretches between the R_ISOs from the east, and their own nets (HOLD1_1 and so on) take short tracks beside the IBk tracks. R_L is one generator cell of 12 legs of 5.73/10.5 um over the west end of the OUT strap.
+| IB0 to IB3 | metal3 track from the east edge to the replica, copy, R_ISO and hold-offs that use it; the replica's drain comes down in metal3 through an opening in the VSS plate |
+| PB | metal3 riser from M_PCC at the east end of the row to the collector, metal5 bus to the MIMs |
+| VDD | metal3 and metal4 strap along the north edge, metal3 only where OUT crosses it; metal4 bar at the east end down to the hold-offs' track |
 
 | Port | Layer | Place |
 |---|---|---|
-| T0, T1, T3 | metal4 | south edge, centred 126.495, 179.79 and 379.59 um from the west edge |
-| T2 | metal5 | south edge, centred 290.79 um from the west edge |
-| IB0 to IB3 | metal3 | east edge, tracks 0.5 um wide from y = 10.145, 11.245, 12.345 and 13.445 um |
-| VCAS | metal2 | east edge, the VCAS strap |
-| OUT | metal4 | north edge, centred 85.6 um from the west edge |
-| VDD | metal4 | north edge, the VDD strap over R_L |
-| VSS | metal4 | south-west corner, the west VSS bar |
+| T0, T1, T3 | metal4 | south edge, x = 465.12, 517.40 and 717.20 um |
+| T2 | metal5 | south edge, x = 628.40 um |
+| IB0 to IB3 | metal3 | east edge (x = 763.52 um), tracks 0.5 um wide from y = 11.145, 12.245, 13.345 and 14.445 um |
+| VCAS | metal2 | east edge, y = 36.675 to 37.875 um |
+| OUT | metal4 | north edge, x = 323.56 um |
+| VDD | metal4 | north edge, the VDD strap |
+| VSS | metal4 | south edge, the west VSS bar at x = 326.5 to 329.5 um |
 
-Every size stands at the top of the script: the finger (`finger_w`, `finger_l`), the fingers of a leg and of a dummy, the widths of the cells and of the replicas, R_ISO, R_L and a table of the hold-offs with their nets, so that a change of size is a change of one line. The script stops with a message when a width is not a whole number of legs or fingers, when the hold-offs do not fit between the R_ISOs, or when two tap jogs on one layer would cross. The tap positions and layers are read from the labels in `build/layout/ladder.mag`, against the ladder's bounding box. A tap that does not lie over its own cell jogs once along the device band. With cell 0 at 2400 um (replica 16 um) the block grows to 578.6 um and T1 to T3 jog; that drawing passed Magic's full rules and was not taken further, since no schematic has those sizes.
-
-The schematic holds no capacitor in the gain cells, so VCAS is decoupled by the MIM in cascode_bias and, inside the block, only by its 154 fF of wiring to VSS.
+Coordinates are from the ladder's west edge and from the block's south edge. Every size stands at the top of the script: the finger and fingers of each cell, replica and copy, the fingers of a leg and of a dummy, the pfet load and its diode, each resistor as w, l and legs, the snake of R_POR, the MIMs, the power-on devices and a table of the hold-offs with their nets, so that a change of size is a change of one line. The script stops with a message when a cell is not a whole number of legs, when the hold-offs do not fit between the R_ISOs, when the pfet load reaches past the OUT strap, when the MIMs do not fit between R_L and the load, when R_PS is wider than the load, when the VCAS strap would have to step between two live cascodes, or when two tap jogs on one layer would cross. The tap positions and layers are read from the labels in `build/layout/ladder.mag`, against the ladder's bounding box, and the row is placed where every tap lies over its own cell. Where no such place exists, T0 goes over the middle of cell 0 and a tap that misses its cell jogs once along the device band.
 
 ## Gain cell results
 
-These figures come from one `signoff run signoff/gain_cells.toml -j 1`, with the row simulated on the extracted gain cells and ladder. The run took 2 min 18 s, and drawing the block takes about 1 s. `make layout`, which draws and signs off the ladder and the gain cells with `-j 2`, took 1 min 41 s.
+These figures come from one `signoff run signoff/gain_cells.toml -j 1`, with the row simulated on the extracted gain cells and ladder at the four corners. The run took 2 min 41 s, and drawing the block about 2 s.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no errors |
-| LVS | match, 28 devices after merging, with the 36 dummy devices dropped |
-| Cell current over 150 IBk, worst of cells 0 to 3 (row, 0.9 to 1.1) | tt 1.008, ss_cold 0.995, ss_hot 1.003, ff_hot 1.042 |
-| OUT over RFIN at 770 MHz, cell 0 on (printed) | tt 15.94, ss_cold 16.59, ss_hot 14.16, ff_hot 14.30 dB |
+| LVS | match, 56 devices and 12 ports after merging, with the shorted dummies dropped |
+| Cell current over 150 IBk, worst of cells 0 to 3 (row, 0.9 to 1.1) | tt 1.010, ss_cold 0.995, ss_hot 1.004, ff_hot 1.058 |
+| OUT over RFIN at 770 MHz, cell 0 on (printed) | tt 18.23, ss_cold 18.53, ss_hot 16.51, ff_hot 16.40 dB |
 
-The bench (`benches/gain_cells_block.sp`) takes VBN from the ITAIL fixture into a 20/1 diode and feeds one IBk at a time with 100 uA from a pfet_01v8 mirror. R_L is the block's only load on VDD, so the block's supply current, through a 0 V source, is the current of the cell under test, and IBk is measured through a 0 V source too. VCAS comes from the cascode_bias schematic and RFIN is terminated by the termination schematic (both from `make netlist`) with the 32 nH coil, and OUT carries 1 pF for the buffer. With ten mismatch samples at tt the ratio spreads from 0.81 to 1.12 on the layout and from 0.90 to 1.19 on the schematic, which the row does not cover (`doc/notes/cells-replica-mismatch.md`).
+The bench (`benches/gain_cells_block.sp`) takes VBN from the ITAIL fixture into a 20/1 diode and feeds one IBk at a time with 100 uA from a pfet_01v8 mirror, measured through a 0 V source. VCAS comes from the cascode_bias schematic and RFIN is terminated by the termination schematic with the 20 nH coil, and OUT carries 1 pF for the buffer. The block's supply current, through a 0 V source, carries the cell under test through R_L and the pfet load, the load's bias branch, which the copy of replica k sets to about IBk, and, with cell 0 or 3 on, the hold-off mirrors. The bench subtracts IBk and divides by 150 IBk. On the schematic at tt, a scratch copy of the bench that also reads the input devices' own current gave 1.0099 against 1.0088 for cell 0, 1.0056 against 1.0053 for cells 1 and 2, and 1.0093 against 1.0053 for cell 3, where the hold-off mirrors carry 3 IB3/4.
+
+On the schematic the row reads 1.010 (tt) and 1.043 (ff_hot) for cell 0, and 1.006 at both corners for cells 1 to 3. The extracted block reads the same at tt but 1.058 and 1.034 at ff_hot, where OUT sits at 1.25 V. The difference was not traced further. With ten mismatch samples at tt (`signoff sim signoff/gain_cells.toml gain_cells_block --samples 10`) the layout's ratios spread from 0.94 to 1.15 for cell 0 (sigma 0.074) and from 0.91 to 1.11 for cells 1 to 3 (sigma 0.048 to 0.058), which the row does not cover (`doc/notes/cells-replica-mismatch.md`).
 
 Extracted capacitance between nets of the gain cells, from the same run:
 
-| Between | Extracted |
-|---|---|
-| T0 and OUT | 0.08 fF |
-| T1, T2 or T3 and OUT | 0.04 fF each |
-| one tap and another | none |
-| T0 and VSS | 118 fF |
-| T1, T2 or T3 and VSS | 61 fF each |
-| Tk and its middle node Dk | 27 fF (T0), 13 fF (T1 to T3) |
-| Tk and VCAS | 1.1 fF (T0), 0.5 fF (T1 to T3) |
-| a tap and an IBk | 0.75 fF at most (T3 and IB3) |
-| VCAS and OUT | 169 fF |
-| VCAS and VSS | 154 fF |
-| OUT and Dk | 226 fF (D0), 113 fF (D1 to D3) |
-| OUT and VSS | 89 fF |
+| Between | Extracted | Origin |
+|---|---|---|
+| T0 and OUT | 1.02 fF | 0.97 fF between M_PRE0's own drain and source columns (li and metal1 of the generator's device, 5 um long), 0.05 fF in the rest of the wiring |
+| T1, T2 or T3 and OUT | 0.03 fF each | |
+| one tap and another | none | |
+| a tap and an IBk | 0.60 fF at most (T1 and IB0) | |
+| T2 or T3 and H1 | 1.0 and 1.7 fF | the H1 track under the tap risers |
+| T0 and VSS | 117 fF | |
+| T1, T2 or T3 and VSS | 63 to 64 fF | |
+| Tk and its middle node Dk | 30 fF (T0), 13 fF (T1 to T3) | |
+| Tk and VCAS | 1.1 fF (T0), 0.5 to 0.9 fF (T1 to T3) | |
+| VCAS and OUT | 171 fF | the cascodes' gates beside their drain columns |
+| VCAS and VSS | 172 fF | |
+| OUT and Dk | 264 fF (D0), 113 fF (D1 to D3) | the cascodes' own drain and source columns |
+| OUT and PS, PB, VDD | 82, 37 and 25 fF | mostly inside the pfet load (`doc/notes/cells-layout-pload-coupling.md`) |
+| OUT and VSS | 81 fF | |
+| PB and VDD | 494 fF | the XC_PB plates, counted as wiring as in the ladder |
 
-Most of the capacitance between Dk and OUT lies between the cascode's own columns, a drain beside a source 0.25 um apart over 4 um. Taking OUT off a metal2 band over the cascodes into risers over its own columns removed only 20 fF of the 246 fF at D0.
+The T0 figure was split by extracting a copy of the block without M_PRE0's device cell, which left 0.05 fF. M_PRE0's own drain-to-source capacitance in its off state is the device's and lies in its model.
 
-With the extracted gain cells in place of their schematic netlist (which carries wire-load estimates), the `ac` and `noise` benches of the whole LNA, run one corner at a time through `signoff sim` on a scratch copy of `signoff/noon_ladder.toml`, gave the figures below. The other blocks were schematics, and no other bench was run. The noise figure was worked out by `scripts/noise_figure.tcl` from the bench's log alone, because its share report names schematic devices, which the extracted netlist renumbers.
+With the extracted gain cells in place of their schematic netlist (which carries wire-load estimates, 50 fF on OUT and 20 fF on each tap), the `ac` bench of the whole LNA, run one corner at a time through `signoff sim` on a scratch copy of `signoff/noon_ladder.toml` without mismatch samples, gave the figures below. The other blocks were schematics, and no other bench was run.
 
 | Row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Gain at VCTRL_MIN, 470 MHz | 22.98 (22.1) | 25.67 (25.1) | 18.59 (18.0) | 18.46 (18.1) |
-| Gain at VCTRL_MIN, 770 MHz | 22.03 (21.4) | 24.29 (24.1) | 17.73 (17.2) | 17.82 (17.6) |
-| Gain at VCTRL_MAX, 770 MHz | -30.32 (-30.4) | -28.18 (-28.0) | -31.59 (-33.2) | -32.47 (-32.6) |
-| Worst S11 | -13.16 (-14.0) | -12.13 (-12.7) | -14.07 (-14.8) | -13.86 (-14.6) |
-| Noise figure at VCTRL_MIN, 770 MHz | 5.36 (5.80) | 4.38 (4.76) | 7.12 (7.64) | 6.86 (7.16) |
+| Gain at VCTRL_MIN, 470 MHz | 23.78 (24.30) | 26.24 (26.73) | 19.64 (20.16) | 19.37 (19.72) |
+| Gain at VCTRL_MIN, 770 MHz | 21.62 (22.47) | 23.53 (24.27) | 17.39 (18.19) | 17.90 (18.55) |
+| Gain at VCTRL_MAX, 770 MHz | -30.88 (-31.47) | -28.98 (-29.91) | -27.20 (-26.26) | -32.67 (-32.88) |
+| Worst S11 | -13.63 (-13.26) | -13.37 (-13.60) | -12.85 (-12.56) | -12.92 (-12.62) |
 
-Figures in parentheses are the schematic's, from the project's README. Part of the lower noise figure comes from the netlist and not from the drawing: an input device written as 300 one-finger devices, as Magic extracts it, showed 6 to 8 % less input-referred noise resistance at 15 mA than the same device written with nf = 300 (a scratch bench at tt and ss_hot). The extraction holds no wire resistance either, so the source and drain metal of the cells adds nothing. The noise figure at ss_hot and ff_hot stays over 6 dB.
+Figures in parentheses come from the same bench on the schematic netlists (`signoff sim signoff/noon_ladder.toml ac --samples 0`). The extracted cells cost 0.5 to 0.9 dB of gain at VCTRL_MIN, mostly through the wiring capacitance on OUT, and at ss_hot they bring the gain at VCTRL_MAX under the limit of -27 dB that the schematic misses by 0.74 dB.
 
-Four things in this flow were not obvious. Magic's `units microns`, left set after reading the ladder's bounding box, makes the generators draw devices with neither contacts nor guard ring, so the script sets `units default` again. Magic keeps a head's metal1 as several rectangles, so the script finds a resistor's heads by their contacts. A bench that uses a listed cell with no layout makes its row "met on the schematic", which fails, so the bench includes the schematics of cascode_bias and termination as fixtures. With every gate contacted on one side (`min_allc 0`), the generator's contact pads lie closer than the poly and li spacing at the 0.48 um finger pitch, so the script joins them into one bar of poly, li and metal1.
+Several things in this flow were not obvious. Magic's `units microns`, left set after reading the ladder's bounding box, makes the generators draw devices with neither contacts nor guard ring, so the script sets `units default` again. `load` reads a cell saved by an earlier run, so the script deletes its own cells before it draws (`doc/notes/cells-layout-stale-cells.md`). Magic keeps a head's metal1 as several rectangles, so the script finds a resistor's heads by their contacts, and the generator draws a snake's heads with neither li nor metal. Magic extracts a snake about 3.8 um shorter than its fingers times their length, so R_POR's finger length is set for an extracted 1200 um. R_POR was first drawn alone in a scratch cell and extracted as one resistor with its two terminals before it went into the block. With every gate contacted on one side (`min_allc 0`), the generator's contact pads lie closer than the poly and li spacing at the 0.48 um finger pitch, so the script joins them into one bar of poly, li and metal1. A via4 may not sit over a MIM's top contact, and a MIM must keep 1.34 um from any metal3 but its own plate, even from a strap of the same net (`doc/notes/cells-layout-revision-drc.md`). A bench that uses a listed cell with no layout makes its row "met on the schematic", which fails, so the bench includes the schematics of cascode_bias and termination as fixtures.
 
 ## Adding a block
 
