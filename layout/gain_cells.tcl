@@ -78,7 +78,7 @@ proc via1 {x1 y1 x2 y2} {
     rect via1 $x1 $y1 $x2 $y2
 }
 
-# square vias about a point, from metal2 up to the top layer named
+# via stack about a point
 proc stack {x y from to} {
     set layers {m1 m2 m3 m4 m5}
     set half {0.16 0.19 0.3 0.3 1.0}
@@ -147,7 +147,7 @@ proc tag {value} {
     return [string map {. p} $value]
 }
 
-# MOS with every gate contacted on one side (pads north or south) and a guard ring
+# MOS with its gate pads on one side and a guard ring
 proc mos_cell {name device w l fingers pads} {
     global devices editing
     if {![info exists devices($name)]} {
@@ -224,7 +224,7 @@ proc mim_cell {name w l} {
     return $devices($name)
 }
 
-# gate pads joined into one bar: poly and li between the pads, metal1 bar and via1 along it
+# gate pads joined into one bar
 proc gate_bar {pads dx dy side via} {
     lassign $pads px1 py1 px2 py2
     set px1 [expr {$px1 + $dx}]
@@ -256,10 +256,8 @@ proc ring_sides {left right bottom top} {
     }
 }
 
-# one leg of the row: input device with its gates south, cascode on top with its
-# gates north, guard rings shared between the two. Drain columns (even) run straight
-# up into the cascode's source columns. Roles: cell (both devices live), short (the
-# cascode tied to the middle node), dummy (every net on VSS).
+# one leg: input with its gates south, cascode above with its gates north. Roles are
+# cell, short (the cascode tied to the middle node) and dummy (every net on VSS).
 proc leg_cell {finger fingers role} {
     global finger_l legs editing
     set name gain_cells_leg[tag $finger]_${fingers}_$role
@@ -287,7 +285,7 @@ proc leg_cell {finger fingers role} {
     set t_bar [gate_bar [dict get $input pads] 0 0 south $live_input]
     set vcas_bar [gate_bar [dict get $cascode pads] 0 $rise north $live_cascode]
 
-    # drain to cascode source, source columns to the VSS band, cascode drains to their band
+    # columns
     set index 0
     foreach x $columns {
         if {$index % 2 == 0} {
@@ -413,8 +411,7 @@ foreach tap {T0 T1 T2 T3} {
 
 drc off
 
-# the row, west to east: dummy, cell k, dummy, replica k, dummy, cell k+1 ..., then
-# the copies for the pfet load's bias between dummies, copy 0 under M_PCC last
+# row, west to east
 set row {}
 lappend row [list dummy - [leg_cell [lindex $cell_finger 0] $dummy_fingers dummy]]
 foreach k {0 1 2 3} {
@@ -512,7 +509,7 @@ proc iso_extent {item} {
     return [list [expr {$x + [lindex $heads 0 1]}] [expr {$x + [lindex $heads end 3]}]]
 }
 
-# free stretches between the R_ISOs, clear of the tap risers
+# free stretches between the R_ISOs
 set free {}
 for {set k 0} {$k < 3} {incr k} {
     set pieces [list [list [expr {[lindex [iso_extent [lindex $south $k]] 1] + 2}] \
@@ -539,7 +536,7 @@ for {set k 0} {$k < 3} {incr k} {
     set free [concat $free $pieces]
 }
 
-# hold-offs fill the stretches from the east; a run of pfets stays in one stretch
+# hold-offs from the east, a run of pfets in one stretch
 set hold_placed {}
 set wells {}
 set stretch [expr {[llength $free] - 1}]
@@ -586,7 +583,7 @@ while {$index >= 0} {
     set index [expr {$first - 1}]
 }
 
-# heights from the south edge: VSS strap, devices, tracks, gate straps, row
+# heights from the south edge
 set vss_strap {0.5 2.5}
 set device_floor 3.6
 set device_top 0
@@ -652,8 +649,7 @@ foreach item $placed {
     place [dict get $leg name] $x [expr {$row_middle - [dict get $leg in_top]}]
 }
 
-# input sources: VSS band in metal2, plate in metal3 and metal4 over the inputs;
-# the metal3 plate opens over each replica, where its drain comes south in metal3
+# VSS band and plate over the inputs, open over each replica
 set band_y1 -1e9
 foreach item $placed {
     set band_y1 [expr {max($band_y1, [leg_y [lindex $item 2] in_bottom] + 0.15)}]
@@ -676,7 +672,7 @@ foreach piece $pieces {
 }
 rect m4 $row_west $band_y1 $row_east $band_y2
 
-# gate straps under each span, middle-node straps between input and cascode
+# gate straps and middle-node straps
 foreach span $spans {
     lassign $span role k x1 x2 members
     if {$role eq "dummy"} {
@@ -717,8 +713,7 @@ foreach item $placed {
     }
 }
 
-# VCAS strap over the live cascode gate bars, one level for each finger; it steps
-# between levels over a leg with no live cascode and runs on to the east edge
+# VCAS strap, one level for each finger, stepping over a leg with no live cascode
 set east_edge [expr {$row_east + 8.5}]
 set levels {}
 foreach item $placed {
@@ -757,8 +752,7 @@ rect m2 $last_x $vcas_y1 $east_edge $vcas_y2
 set out_y1 [expr {$vcas_top + 1.0}]
 set out_y2 [expr {$out_y1 + 3.0}]
 
-# OUT: a metal3 riser straight up from every cascode drain column, so that no metal
-# lies over the drain-to-source columns of the cascodes
+# OUT risers from every cascode drain column
 foreach item $placed {
     lassign $item role k leg x
     if {$role ne "cell"} {
@@ -790,8 +784,7 @@ proc land {net x y width} {
     lappend reach($net) $x
 }
 
-# replicas: drain band up in metal3 to the gate strap, gate strap down to IBk;
-# copies: gate strap down to IBk
+# replicas and copies to IBk
 foreach k {0 1 2 3} {
     set span [span_of replica $k]
     set centre [centre_of $span]
@@ -804,7 +797,7 @@ foreach k {0 1 2 3} {
     land IB$k [centre_of [span_of copy $k]] $strap_bottom 0.3
 }
 
-# M_PCC's drain rises in metal3 east of the OUT strap to PB in the north section
+# M_PCC's drain to PB
 set pb_span [span_of copy 0]
 set pb_x [centre_of $pb_span]
 set pb_bottom [span_y $pb_span cas_bottom min]
@@ -833,8 +826,7 @@ foreach item [lrange $south 0 3] {
     }
 }
 
-# hold-offs: an nfet's ring goes to the VSS strap, a pfet's ring and sources to
-# VDD; VSS columns go south, every other column and the gate north to a track
+# hold-offs
 foreach well $wells {
     lassign $well x1 x2
     set ring_low 1e9
@@ -898,7 +890,7 @@ foreach item $hold_placed y $hold_y {
     land $gate [expr {$last + 0.55}] $middle 0.26
 }
 
-# east end: VSS bar, VCAS down to its track, VDD bar from the north
+# east end
 set vss_east [list [expr {$row_east + 1}] [expr {$row_east + 3}]]
 set vcas_down [expr {$row_east + 4.2}]
 set vdd_east [list [expr {$row_east + 5.5}] [expr {$row_east + 7.5}]]
@@ -908,7 +900,7 @@ lappend reach(VDD) $vdd_down
 lassign $track(VDD) t1 t2
 stack $vdd_down [expr {($t1 + $t2) / 2}] m3 m4
 
-# tracks: IBk out to the east edge, the others between their ends
+# tracks
 foreach net $nets {
     if {![info exists reach($net)]} {
         error "no device uses the $net track"
@@ -919,7 +911,7 @@ foreach net $nets {
     rect m3 [expr {[lindex $xs 0] - 0.5}] $y1 $x2 $y2
 }
 
-# VSS: strap along the south edge, bars at both ends up to the input plate
+# VSS bars
 lassign $vss_strap south1 south2
 set west_bar [list [expr {$row_west - 4}] [expr {$row_west - 1}]]
 lassign $west_bar west1 west2
@@ -932,8 +924,7 @@ rect m4 $east1 $south1 $east2 $band_y2
 rect via3 [expr {$east1 + 0.1}] [expr {$south1 + 0.1}] [expr {$east2 - 0.1}] [expr {$south2 - 0.1}]
 rect m4 $row_east $band_y1 $east2 $band_y2
 
-# taps: straight up from the ladder's tap where it lies over its own cell, else
-# with one jog along the device band
+# taps
 set jogs {}
 foreach k {0 1 2 3} {
     set tap T$k
@@ -1082,7 +1073,7 @@ foreach item $pplaced {
     }
 }
 
-# R_L from the OUT pin east, its south heads on the OUT strap; MIMs up to the pfet row
+# R_L and the MIMs
 set bottom_heads {}
 foreach head [dict get $load heads] {
     if {[lindex $head 3] < 0} {
@@ -1125,8 +1116,7 @@ rect m5 $pb_west [expr {$mim_y - 1}] [expr {$pb_x + 1}] [expr {$mim_y + 1}]
 rect m5 [expr {$pb_x - 1}] [expr {$collector_middle - 1}] [expr {$pb_x + 1}] [expr {$mim_y + 1}]
 stack $pb_x $collector_middle m3 m5
 
-# pfet row: drains of the load down to OUT, sources up to the PS strap, gates on
-# the PB collector, the diode's drains up to the collector and its source to R_PSD
+# pfet row
 foreach item $pplaced {
     lassign $item role leg x
     place [dict get $leg name] $x $prow_y
@@ -1164,7 +1154,7 @@ foreach item $pplaced {
     }
 }
 
-# well ties at both ends of the pfet row, up to the VDD strap
+# well ties
 foreach x [list [expr {[lindex $pplaced 0 2] + [dict get [lindex $pplaced 0 1] left]}] \
                [expr {[lindex $pplaced end 2] + [dict get [lindex $pplaced end 1] right]}]] {
     set y [expr {($p_bottom + $p_top) / 2}]
@@ -1174,7 +1164,7 @@ foreach x [list [expr {[lindex $pplaced 0 2] + [dict get [lindex $pplaced 0 1] l
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$vdd_y1 + 0.5}]
 }
 
-# PS strap, R_PS between it and the VDD strap
+# PS strap and R_PS
 set ps_x1 [expr {[lindex $ps_columns 0] - 0.3}]
 set ps_x2 [expr {[lindex $ps_columns end] + 0.3}]
 rect m3 $ps_x1 $ps_y1 $ps_x2 $ps_y2
@@ -1189,7 +1179,7 @@ foreach head [heads_at $source $source_x $source_y] {
     head_to_m3 {*}$head
 }
 
-# R_PSD over the diode, south head on the diode's source, north head in the VDD strap
+# R_PSD over the diode
 if {[llength $diode_source] != 1} {
     error "M_PDIODE must have one source column for R_PSD"
 }
@@ -1204,7 +1194,7 @@ foreach head [heads_at $diode $diode_x $diode_y] {
 set diode_foot [expr {$diode_y + [lindex $diode_heads 0 1] + 0.3}]
 rect m3 [expr {$diode_x - 0.165}] [expr {$p_middle + 0.15}] [expr {$diode_x + 0.165}] $diode_foot
 
-# M_PRE0's gates (EN) on a bar north, its ring to the west VSS bar
+# M_PRE0's gate bar and ring
 set en_bar [gate_bar [dict get $pre pads] $pre_x $pre_y north 1]
 set en_y [expr {([lindex $en_bar 1] + [lindex $en_bar 3]) / 2}]
 set ring_x [expr {$pre_x + [dict get $pre right]}]
@@ -1215,13 +1205,13 @@ via1 [expr {$ring_x - 0.13}] [expr {$ring_y - 0.13}] [expr {$ring_x + 0.13}] [ex
 rect m2 [expr {$ring_x - 0.13}] [expr {$ring_y - 0.16}] [expr {$west1 + 1}] [expr {$ring_y + 0.16}]
 rect via2 [expr {$west1 + 0.2}] [expr {$ring_y - 0.14}] [expr {$west1 + 0.8}] [expr {$ring_y + 0.14}]
 
-# OUT strap from M_PRE0's drain to PB's riser, OUT pin straight north
+# OUT strap and pin
 rect m3 [expr {$out_pin - 1}] $out_y1 $out_east $out_y2
 rect via3 [expr {$out_pin - 0.9}] [expr {$out_y1 + 0.1}] [expr {$out_east - 0.1}] [expr {$out_y2 - 0.1}]
 rect m4 [expr {$out_pin - 1}] $out_y1 $out_east $out_y2
 rect m4 [expr {$out_pin - 1}] $out_y1 [expr {$out_pin + 1}] $north_edge
 
-# inverter: the nfet below, the pfet above, gates facing each other, EN between
+# inverter
 set porn [device PORN]
 set porp [device PORP]
 set inverter_x [expr {$pre_x + [dict get $pre left] - 0.085 - 3 - [dict get $porn right] - 0.085}]
@@ -1249,8 +1239,7 @@ via1 [expr {$drain_x - 0.13}] [expr {$p_bottom_inv + 0.04}] [expr {$drain_x + 0.
 rect m2 [expr {$drain_x - 0.13}] [expr {$n_top - 0.33}] [expr {$drain_x + 0.13}] [expr {$p_bottom_inv + 0.33}]
 rect m2 [expr {$drain_x - 0.13}] [expr {$en_y - 0.15}] [expr {$out_pin - 0.3}] [expr {$en_y + 0.15}]
 
-# inverter supplies: the nfet's ring and source down to the VSS strap in metal3,
-# the pfet's ring and source up to the VDD strap
+# inverter supplies
 set source_x [expr {$inverter_x + $n1}]
 set ring [expr {$porn_y + [dict get $porn ring_bottom]}]
 set left [expr {$inverter_x + [dict get $porn left]}]
@@ -1279,8 +1268,7 @@ set tie_x [expr {($left + $right) / 2}]
 rect via2 [expr {$tie_x - 0.14}] [expr {$ring + 0.16}] [expr {$tie_x + 0.14}] [expr {$ring + 0.44}]
 rect m3 [expr {$tie_x - 0.2}] [expr {$ring + 0.1}] [expr {$tie_x + 0.2}] [expr {$vdd_y1 + 0.5}]
 
-# C_POR above the VSS strap, its strip down to the strap in metal4; its top plate
-# joins PON in metal4
+# C_POR
 lassign $por_capacitor w l
 set por_mim [mim_cell gain_cells_mim[tag $w]x[tag $l] $w $l]
 lassign [dict get $por_mim bottom] cx1 cy1 cx2 cy2
@@ -1329,8 +1317,7 @@ foreach head [dict get $por heads] {
     }
 }
 
-# VDD strap along the north edge in metal3, with metal4 except where OUT crosses;
-# the east bar takes VDD down to the hold-offs
+# VDD strap, metal3 alone under the OUT pin
 set vdd_west [expr {$por_west - 1}]
 set vdd_x2 [lindex $vdd_east 1]
 rect m3 $vdd_west $vdd_y1 $vdd_x2 $north_edge
@@ -1342,7 +1329,7 @@ foreach piece [list [list $vdd_west [expr {$out_pin - 1.6}]] [list [expr {$out_p
 lassign $track(VDD) t1 t2
 rect m4 [lindex $vdd_east 0] $t1 [lindex $vdd_east 1] $north_edge
 
-# VSS strap along the south edge
+# VSS strap
 lassign $vss_strap south1 south2
 rect m3 $vdd_west $south1 [expr {$east_edge - 1}] $south2
 
