@@ -38,14 +38,6 @@ set power_on {
 # hold-offs west to east: name, device, finger w, l, fingers, drain, gate, source.
 # The pfets must stay next to each other, since they share one n-well.
 set holdoffs {
-    {HOLD3 nfet_01v8 0.42 0.5  1 IB3 IB0  VSS}
-    {ON0   nfet_01v8 0.94 0.15 1 HP0 IB0  VSS}
-    {BL1B  nfet_01v8 0.42 0.15 1 H2  IB1  VSS}
-    {HD2   nfet_01v8 1    0.15 1 H2  H2   VSS}
-    {OFS2  nfet_01v8 0.42 8    1 H2  VCAS VSS}
-    {HOLD2 nfet_01v8 0.5  0.15 1 IB2 H2   VSS}
-    {HPD0  pfet_01v8 2    0.5  1 HP0 HP0  VDD}
-    {HP2   pfet_01v8 2    0.5  1 H2  HP0  VDD}
     {HP3   pfet_01v8 2    0.5  1 HP3 HP3  VDD}
     {HP0   pfet_01v8 2    0.5  1 H0  HP3  VDD}
     {HP1   pfet_01v8 2    0.5  1 H1  HP3  VDD}
