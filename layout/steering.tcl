@@ -542,13 +542,13 @@ load steering -silent
 
 # units in each step of the chain from VSS, and the taps counted in steps
 set steps {}
-foreach {count units} {106 1 4 1 5 1 27 1 7 2 9 1 1 2 6 1 89 1} {
+foreach {count units} {106 1 4 1 5 1 25 1 7 2 11 1 1 2 7 1 88 1} {
     for {set n 0} {$n < $count} {incr n} {
         lappend steps $units
     }
 }
-array set divider_tap {106 vr1a 110 vr1b 115 vr0 142 t0 143 t1 144 t2 145 t3 146 t4
-    147 t5 148 t6 149 t7 159 vb 165 vr3 254 VDD}
+array set divider_tap {106 vr1a 110 vr1b 115 vr0 140 t0 141 t1 142 t2 143 t3 144 t4
+    145 t5 146 t6 147 t7 159 vb 166 vr3 254 VDD}
 proc node {step} {
     global divider_tap
     if {$step == 0} {
@@ -786,7 +786,7 @@ proc attenuator_x {slot} {
 }
 
 proc attenuator_node {index} {
-    return [expr {$index == 0 ? "VCTRL" : $index == 11 ? "vca" : $index == 25 ? "vb" : "a$index"}]
+    return [expr {$index == 0 ? "VCTRL" : $index == 9 ? "vca" : $index == 25 ? "vb" : "a$index"}]
 }
 
 for {set slot 1} {$slot <= 25} {incr slot} {
@@ -819,7 +819,7 @@ via12 $x $y
 hwire m2 [expr {$east_x(VCTRL) - 0.3}] $x $y
 via23 $east_x(VCTRL) $y
 bus_span east VCTRL $y
-set x [expr {([attenuator_x 11] + [attenuator_x 12]) / 2.0}]
+set x [expr {([attenuator_x 9] + [attenuator_x 10]) / 2.0}]
 set y [expr {$attenuator_y + 11.0}]
 via12 $x $y
 hwire m2 [expr {$east_x(vca) - 0.3}] $x $y

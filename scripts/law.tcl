@@ -8,9 +8,9 @@ namespace eval law {
     # last pair feeds cell 3. A control gain below 1 widens the pair's transition
     # by the attenuator in front of it.
     variable design [dict create \
-        pairs {{0.424 1.0 0} {0.440 1.0 0} {0.541 0.56 1} {0.663 0.56 2}} \
+        pairs {{0.424 1.0 0} {0.440 1.0 0} {0.539 0.64 1} {0.664 0.64 2}} \
         trimmed_pair 2 \
-        trim_step 0.0036 \
+        trim_step 0.0031 \
         boost 0.09 \
         boost_vr 0.460 \
         steps_db {16.3 22.2 19.0} \

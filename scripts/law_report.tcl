@@ -27,12 +27,12 @@ proc report {title params} {
 
 # the design point, then the structures it was chosen against
 set design $law::design
-report "design: two head pairs, boost, pairs 2 and 3 behind a 0.56 attenuator" $design
+report "design: two head pairs, boost, pairs 2 and 3 behind a 0.64 attenuator" $design
 
 set plain [dict replace $design pairs {{0.430 1.0 0} {0.566 1.0 1} {0.669 1.0 2}} boost 0.0 steps_db {15.5 18.2 18.3} trimmed_pair 1 trim_step 0.004]
 report "first cut: three plain pairs, no boost" $plain
 
-set single [dict replace $design pairs {{0.432 1.0 0} {0.552 0.56 1} {0.632 0.56 2}}]
+set single [dict replace $design pairs {{0.432 1.0 0} {0.539 0.64 1} {0.664 0.64 2}}]
 report "one head pair, boost, attenuated pairs 2 and 3" $single
 
 set no_boost [dict replace $design boost 0.0]

@@ -369,26 +369,26 @@ C {devices/lab_pin.sym} -360 230 2 0 {name=ln88 lab=tailb}
 C {devices/lab_pin.sym} -360 200 2 0 {name=ln89 lab=VSS}
 T {matches m0r, returns to vdd} -420 245 0 0 0.15 0.15 {}
 T {control attenuator for pairs 2 and 3} -700 420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -700 520 0 0 {name=RCA[10:0]
+C {sky130_fd_pr/res_high_po.sym} -700 520 0 0 {name=RCA[8:0]
 W=0.69
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -700 490 2 0 {name=ln90 lab=VCTRL,ca[9:0]}
-C {devices/lab_pin.sym} -700 550 2 0 {name=ln91 lab=ca[9:0],vca}
+C {devices/lab_pin.sym} -700 490 2 0 {name=ln90 lab=VCTRL,ca[7:0]}
+C {devices/lab_pin.sym} -700 550 2 0 {name=ln91 lab=ca[7:0],vca}
 C {devices/lab_pin.sym} -720 520 0 0 {name=ln92 lab=VSS}
-T {11 units, 0.56 of vctrl reaches vca} -740 565 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -700 700 0 0 {name=RCB[13:0]
+T {9 units, 0.64 of vctrl reaches vca} -740 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -700 700 0 0 {name=RCB[15:0]
 W=0.69
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -700 670 2 0 {name=ln93 lab=vca,cb[12:0]}
-C {devices/lab_pin.sym} -700 730 2 0 {name=ln94 lab=cb[12:0],vb}
+C {devices/lab_pin.sym} -700 670 2 0 {name=ln93 lab=vca,cb[14:0]}
+C {devices/lab_pin.sym} -700 730 2 0 {name=ln94 lab=cb[14:0],vb}
 C {devices/lab_pin.sym} -720 700 0 0 {name=ln95 lab=VSS}
-T {14 units to vb = 0.62 vdd} -740 745 0 0 0.15 0.15 {}
+T {16 units to vb = 0.62 vdd} -740 745 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -380 620 0 0 {name=CVCA model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -380 590 2 0 {name=ln96 lab=vca}
 C {devices/lab_pin.sym} -380 650 2 0 {name=ln97 lab=VSS}
@@ -617,16 +617,16 @@ C {devices/lab_pin.sym} 900 -30 2 0 {name=ln152 lab=vr0,dc[3:0]}
 C {devices/lab_pin.sym} 900 30 2 0 {name=ln153 lab=dc[3:0],vr1b}
 C {devices/lab_pin.sym} 880 0 0 0 {name=ln154 lab=VSS}
 T {5 units, vr0 = 0.460 vdd} 860 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RD[26:0]
+C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RD[24:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -230 2 0 {name=ln155 lab=t0,dd[25:0]}
-C {devices/lab_pin.sym} 900 -170 2 0 {name=ln156 lab=dd[25:0],vr0}
+C {devices/lab_pin.sym} 900 -230 2 0 {name=ln155 lab=t0,dd[23:0]}
+C {devices/lab_pin.sym} 900 -170 2 0 {name=ln156 lab=dd[23:0],vr0}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=ln157 lab=VSS}
-T {27 units, t0 = 0.568 vdd} 860 -155 0 0 0.15 0.15 {}
+T {25 units, t0 = 0.560 vdd} 860 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RTA[6:0]
 W=5.73
 L=3.75
@@ -646,17 +646,17 @@ mult=1}
 C {devices/lab_pin.sym} 1300 -230 2 0 {name=ln161 lab=t7,t6,t5,t4,t3,t2,t1}
 C {devices/lab_pin.sym} 1300 -170 2 0 {name=ln162 lab=t6,t5,t4,t3,t2,t1,t0}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=ln163 lab=VSS}
-T {half a unit a code, 0.0036 vdd of vctrl} 1260 -155 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=RE[8:0]
+T {half a unit a code, 0.0031 vdd of vctrl} 1260 -155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=RE[10:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -430 2 0 {name=ln164 lab=de_half,de[7:0]}
-C {devices/lab_pin.sym} 900 -370 2 0 {name=ln165 lab=de[7:0],t7}
+C {devices/lab_pin.sym} 900 -430 2 0 {name=ln164 lab=de_half,de[9:0]}
+C {devices/lab_pin.sym} 900 -370 2 0 {name=ln165 lab=de[9:0],t7}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=ln166 lab=VSS}
-T {9 units} 860 -355 0 0 0.15 0.15 {}
+T {11 units} 860 -355 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 -400 0 0 {name=REA
 W=5.73
 L=3.75
@@ -677,26 +677,26 @@ C {devices/lab_pin.sym} 1300 -430 2 0 {name=ln170 lab=vb}
 C {devices/lab_pin.sym} 1300 -370 2 0 {name=ln171 lab=de_half}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=ln172 lab=VSS}
 T {parallel with rea} 1260 -355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -600 0 0 {name=RG[5:0]
+C {sky130_fd_pr/res_high_po.sym} 900 -600 0 0 {name=RG[6:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -630 2 0 {name=ln173 lab=vr3,dg[4:0]}
-C {devices/lab_pin.sym} 900 -570 2 0 {name=ln174 lab=dg[4:0],vb}
+C {devices/lab_pin.sym} 900 -630 2 0 {name=ln173 lab=vr3,dg[5:0]}
+C {devices/lab_pin.sym} 900 -570 2 0 {name=ln174 lab=dg[5:0],vb}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=ln175 lab=VSS}
-T {6 units, vr3 = 0.644 vdd} 860 -555 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -800 0 0 {name=RH[88:0]
+T {7 units, vr3 = 0.648 vdd} 860 -555 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -800 0 0 {name=RH[87:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -830 2 0 {name=ln176 lab=VDD,dh[87:0]}
-C {devices/lab_pin.sym} 900 -770 2 0 {name=ln177 lab=dh[87:0],vr3}
+C {devices/lab_pin.sym} 900 -830 2 0 {name=ln176 lab=VDD,dh[86:0]}
+C {devices/lab_pin.sym} 900 -770 2 0 {name=ln177 lab=dh[86:0],vr3}
 C {devices/lab_pin.sym} 880 -800 0 0 {name=ln178 lab=VSS}
-T {89 units} 860 -755 0 0 0.15 0.15 {}
+T {88 units} 860 -755 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=CVR1A model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 370 2 0 {name=ln179 lab=vr1a}
 C {devices/lab_pin.sym} 1500 430 2 0 {name=ln180 lab=VSS}
