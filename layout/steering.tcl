@@ -542,13 +542,13 @@ load steering -silent
 
 # units in each step of the chain from VSS, and the taps counted in steps
 set steps {}
-foreach {count units} {106 1 4 1 5 1 25 1 7 2 11 1 1 2 7 1 88 1} {
+foreach {count units} {106 1 4 1 5 1 26 1 7 2 10 1 1 2 7 1 88 1} {
     for {set n 0} {$n < $count} {incr n} {
         lappend steps $units
     }
 }
-array set divider_tap {106 vr1a 110 vr1b 115 vr0 140 t0 141 t1 142 t2 143 t3 144 t4
-    145 t5 146 t6 147 t7 159 vb 166 vr3 254 VDD}
+array set divider_tap {106 vr1a 110 vr1b 115 vr0 141 t0 142 t1 143 t2 144 t3 145 t4
+    146 t5 147 t6 148 t7 159 vb 166 vr3 254 VDD}
 proc node {step} {
     global divider_tap
     if {$step == 0} {

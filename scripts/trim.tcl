@@ -13,11 +13,11 @@
 source [file join [file dirname [file normalize [info script]]] law.tcl]
 
 namespace eval trim {
-    # from the code sweep of the transistor circuit at tt: VR2 moves 0.0036 VDD
+    # from the code sweep of the transistor circuit at tt: VR2 moves 0.0031 VDD
     # per code, which raises the middle gain against the chord by this much,
     # and the straightest law has this bow
-    variable sensitivity_db 0.146
-    variable bow_target_db -0.75
+    variable sensitivity_db 0.178
+    variable bow_target_db 0.0
     variable lowest_code 0
     variable highest_code 7
     variable tester_points {0.50 0.60 0.70}

@@ -35,7 +35,7 @@ test trim-order {the lines may come in any order} {
     trim_case trim_two_steps_high_reversed.txt
 } 2
 test trim-chord {the chord is interpolated at the middle control voltage} {
-    trim::best_code 4 {{0.50 14.00} {0.55 6.75} {0.70 -12.00}}
+    trim::best_code 4 {{0.50 14.00} {0.55 7.50} {0.70 -12.00}}
 } 4
 test trim-clamp-low {a code below 0 is held at 0} {
     trim_case trim_clamp_low.txt
@@ -49,7 +49,7 @@ test trim-measured-code {the move is counted from the code that was measured} {
 test trim-bow-value {bow of the example file} {
     lassign [trim::read_gains [file join $root tests cases trim_two_steps_high.txt]] code points
     format %.3f [law::bow $points]
-} -0.458
+} 0.356
 
 # malformed files
 foreach {name file} {
@@ -102,4 +102,4 @@ test trim-command-refuses-gain {the command exits non-zero on a gain of 1e308 dB
 } {1 1}
 test trim-command-prints {the command prints the code} {
     exec tclsh [file join $root scripts trim.tcl] [file join $root tests cases trim_two_steps_low.txt]
-} "bow = -1.042\ncode = 6"
+} "bow = -0.356\ncode = 6"

@@ -617,16 +617,16 @@ C {devices/lab_pin.sym} 900 -30 2 0 {name=ln152 lab=vr0,dc[3:0]}
 C {devices/lab_pin.sym} 900 30 2 0 {name=ln153 lab=dc[3:0],vr1b}
 C {devices/lab_pin.sym} 880 0 0 0 {name=ln154 lab=VSS}
 T {5 units, vr0 = 0.460 vdd} 860 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RD[24:0]
+C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RD[25:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -230 2 0 {name=ln155 lab=t0,dd[23:0]}
-C {devices/lab_pin.sym} 900 -170 2 0 {name=ln156 lab=dd[23:0],vr0}
+C {devices/lab_pin.sym} 900 -230 2 0 {name=ln155 lab=t0,dd[24:0]}
+C {devices/lab_pin.sym} 900 -170 2 0 {name=ln156 lab=dd[24:0],vr0}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=ln157 lab=VSS}
-T {25 units, t0 = 0.560 vdd} 860 -155 0 0 0.15 0.15 {}
+T {26 units, t0 = 0.564 vdd} 860 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RTA[6:0]
 W=5.73
 L=3.75
@@ -647,16 +647,16 @@ C {devices/lab_pin.sym} 1300 -230 2 0 {name=ln161 lab=t7,t6,t5,t4,t3,t2,t1}
 C {devices/lab_pin.sym} 1300 -170 2 0 {name=ln162 lab=t6,t5,t4,t3,t2,t1,t0}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=ln163 lab=VSS}
 T {half a unit a code, 0.0031 vdd of vctrl} 1260 -155 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=RE[10:0]
+C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=RE[9:0]
 W=5.73
 L=3.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -430 2 0 {name=ln164 lab=de_half,de[9:0]}
-C {devices/lab_pin.sym} 900 -370 2 0 {name=ln165 lab=de[9:0],t7}
+C {devices/lab_pin.sym} 900 -430 2 0 {name=ln164 lab=de_half,de[8:0]}
+C {devices/lab_pin.sym} 900 -370 2 0 {name=ln165 lab=de[8:0],t7}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=ln166 lab=VSS}
-T {11 units} 860 -355 0 0 0.15 0.15 {}
+T {10 units} 860 -355 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 -400 0 0 {name=REA
 W=5.73
 L=3.75
