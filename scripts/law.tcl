@@ -8,7 +8,7 @@ namespace eval law {
     # last pair feeds cell 3. A control gain below 1 widens the pair's transition
     # by the attenuator in front of it.
     variable design [dict create \
-        pairs {{0.424 1.0 0} {0.440 1.0 0} {0.539 0.64 1} {0.664 0.64 2}} \
+        pairs {{0.424 1.0 0} {0.440 1.0 0} {0.545 0.64 1} {0.664 0.64 2}} \
         trimmed_pair 2 \
         trim_step 0.0031 \
         boost 0.09 \

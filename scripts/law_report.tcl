@@ -32,7 +32,7 @@ report "design: two head pairs, boost, pairs 2 and 3 behind a 0.64 attenuator" $
 set plain [dict replace $design pairs {{0.430 1.0 0} {0.566 1.0 1} {0.669 1.0 2}} boost 0.0 steps_db {15.5 18.2 18.3} trimmed_pair 1 trim_step 0.004]
 report "first cut: three plain pairs, no boost" $plain
 
-set single [dict replace $design pairs {{0.432 1.0 0} {0.539 0.64 1} {0.664 0.64 2}}]
+set single [dict replace $design pairs {{0.432 1.0 0} {0.545 0.64 1} {0.664 0.64 2}}]
 report "one head pair, boost, attenuated pairs 2 and 3" $single
 
 set no_boost [dict replace $design boost 0.0]
