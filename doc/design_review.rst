@@ -165,8 +165,8 @@ any of them.
        carries the whole tail (7.3, 3.9, 2.7 and 1.1 dB from 0.50 to 0.575 VDD
        at tt). The interior points alone deviate 2.75 dB from their line.
      - serious
-     - Pairs 2 and 3 see VCTRL through a res_high_po attenuator of 0.56 toward
-       a divider tap, which widens their transitions by 1/0.56 without a drop
+     - Pairs 2 and 3 see VCTRL through a res_high_po attenuator of 0.64 toward
+       a divider tap, which widens their transitions by 1/0.64 without a drop
        in the stack. The head is two stacked pairs and a boost pair
        (doc/notes/law-calculation.md).
      - ``trim`` law_error_db at four corners with ten samples; ``make law``

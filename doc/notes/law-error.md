@@ -20,7 +20,7 @@ Attempt 5 is kept. The row stays open. What is left to try is a steering whose t
 
 ## Second round: the steering redesigned
 
-The steering was redrawn to the calculation of doc/notes/law-calculation.md: two stacked head pairs feeding cell 0, a boost pair of 0.09 of the tail into IB0 below VR0, pairs 2 and 3 behind a res_high_po attenuator of 0.56 toward a 0.62 VDD tap, pfet_01v8 mirrors with an lvt follower level shift, and no 1 % rule at VCTRL_MAX. Each attempt below reads the untrimmed law at code 4 from a scratch 17-point AC deck of the whole LNA at each corner (schematic netlists), and cell 0 and cell 1's currents at VCTRL_MIN.
+The steering was redrawn to the calculation of doc/notes/law-calculation.md: two stacked head pairs feeding cell 0, a boost pair of 0.09 of the tail into IB0 below VR0, pairs 2 and 3 behind a res_high_po attenuator (0.56 at first, 0.64 later) toward a 0.62 VDD tap, pfet_01v8 mirrors with an lvt follower level shift, and no 1 % rule at VCTRL_MAX. Each attempt below reads the untrimmed law at code 4 from a scratch 17-point AC deck of the whole LNA at each corner (schematic netlists), and cell 0 and cell 1's currents at VCTRL_MIN.
 
 | attempt | change | law error tt / ss_cold / ss_hot / ff_hot (dB) | cell 0 / cell 1 at VCTRL_MIN, tt (mA) | run |
 |---|---|---|---|---|
@@ -28,6 +28,6 @@ The steering was redrawn to the calculation of doc/notes/law-calculation.md: two
 | 7 | placement recalculated with widths fitted to the steering bench, steps 16.3, 22.2, 19.0 dB | 6.4 / 5.4 / 7.5 / 6.1, after trim; 3.3 / 3.7 / 2.3 / 2.5 with the hold-offs removed | 15.3 / 1.2 | `trim` at four corners, two samples; scratch deck without hold-offs |
 | 8 | transistor search over the six divider taps, the attenuator ratio, the boost and the three shunt capacitors (about 40 points, hold-offs removed) | 2.93 / 2.94 / 2.74 / 2.37 before trim | 16.0 / 0.6 | scratch 17-point deck at four corners |
 
-Attempt 8 is kept (VR1a 0.424, VR1b 0.440, VR0 0.460, VR2 0.576 and VR3 0.644 VDD at the pairs, steps 16.3, 22.2 and 19.0 dB). The hold-offs were removed in attempts 7 and 8 because the first cut's hold-offs take up to 40 % of a replica's current near the middle of the law, which the gain cells' own fix removes (doc/notes/cells-weak-sink-ratio.md). A search with the noise demand eased to cell 0 at 12 mA and cell 1 at 3 mA did no better (3.3 to 3.9 dB at its best points).
+Attempt 8 was kept (VR1a 0.424, VR1b 0.440, VR0 0.460, VR2 0.576 and VR3 0.644 VDD at the pairs, steps 16.3, 22.2 and 19.0 dB). The hold-offs were removed in attempts 7 and 8 because the first cut's hold-offs take up to 40 % of a replica's current near the middle of the law, which the gain cells' own fix removes (doc/notes/cells-weak-sink-ratio.md). A search with the noise demand eased to cell 0 at 12 mA and cell 1 at 3 mA did no better (3.3 to 3.9 dB at its best points).
 
-Every point that meets the noise demand leaves the gain at VCTRL_MIN 2.3 to 2.8 dB below the fitted line, and the middle of the law swings about 2 dB either way around the cell 1 region. The row stays open with its best figure of 2.94 dB before trim, as the joint optimum with the noise row on this structure. The analysis and the levers left are in doc/notes/law-calculation.md.
+Every point that meets the noise demand leaves the gain at VCTRL_MIN 2.3 to 2.8 dB below the fitted line, and the middle of the law swings about 2 dB either way around the cell 1 region. Two later changes were made for other rows, and both moved the law. The gain cells' hold-offs became difference-gated (doc/notes/cells-holdoff-share.md), and the attenuator of pairs 2 and 3 went from 0.56 to 0.64 with VR2 at 0.545 and VR3 at 0.664 VDD seen from VCTRL, because with 0.56 the gain at VCTRL_MAX at ss_hot read -26.3 dB (doc/notes/law-calculation.md). With both, the untrimmed law at code 4 reads 2.69, 2.74, 2.74 and 2.57 dB at tt, ss_cold, ss_hot and ff_hot (scratch 17-point deck, schematic, no mismatch), and the straightest code at tt (code 6) reads 2.67 dB. The row stays open with that figure before mismatch, as the joint optimum with the noise row on this structure; the figures after trim with mismatch are those of the `trim` row in the final sign-off run, which README.md gives. The analysis and the levers left are in doc/notes/law-calculation.md.
