@@ -1270,8 +1270,14 @@ set por_mim_x [expr {$pon_x - 2 - $cx2}]
 set por_mim_y [expr {[lindex $vss_strap 1] + 1.4 - $cy1}]
 place gain_cells_mim[tag $w]x[tag $l] $por_mim_x $por_mim_y
 set top_x [expr {$por_mim_x + ($tx1 + $tx2) / 2}]
-rect m4 [expr {$top_x - 1}] [expr {$por_mim_y + $ty2 - 2}] [expr {$top_x + 1}] [expr {$gap_middle + 1}]
-rect m4 [expr {$top_x - 1}] [expr {$gap_middle - 1}] [expr {$pon_x + 0.3}] [expr {$gap_middle + 1}]
+
+# the bottom plate's strip carries metal4 up the capacitor's east side, between the
+# top plate and PON, so the PON bar passes north of the strip and not at the
+# inverter's height, which follows the row
+set pon_y [expr {max($gap_middle, $por_mim_y + $sy2 + 1.5)}]
+rect m4 [expr {$top_x - 1}] [expr {$por_mim_y + $ty2 - 2}] [expr {$top_x + 1}] [expr {$pon_y + 1}]
+rect m4 [expr {$top_x - 1}] [expr {$pon_y - 1}] [expr {$pon_x + 0.3}] [expr {$pon_y + 1}]
+rect m4 [expr {$pon_x - 0.3}] [expr {$gap_middle - 0.3}] [expr {$pon_x + 0.3}] $pon_y
 set strip_x [expr {$por_mim_x + ($sx1 + $sx2) / 2}]
 rect m4 [expr {$strip_x - 0.3}] [lindex $vss_strap 0] [expr {$strip_x + 0.3}] [expr {$por_mim_y + $sy1 + 0.2}]
 rect via3 [expr {$strip_x - 0.2}] [expr {[lindex $vss_strap 0] + 0.3}] [expr {$strip_x + 0.2}] [expr {[lindex $vss_strap 1] - 0.3}]

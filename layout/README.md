@@ -124,7 +124,7 @@ Most of VCTRL's and vca's capacitance lies inside the pair rows, where their gat
 
 ![gain cells](../doc/layout_gain_cells.png)
 
-The gain cells (`layout/gain_cells.tcl`) are 510.06 um wide and 74.08 um tall. The cell's origin is the ladder's north-west corner, so that the block placed there has each tap input directly over the ladder's tap, and it spans x = 253.47 to 763.52 um. From south to north it holds a VSS strap, a band with R_ISO0 to R_ISO3 and the hold-offs, eleven metal3 tracks, the gate straps, one row with every input device, cascode, replica and copy, the VCAS strap, the OUT strap, then R_L, XC_PB and the pfet load beside one another, and the VDD strap. The power-on path (R_POR, C_POR, the inverter and M_PRE0) lies west of the row.
+The gain cells (`layout/gain_cells.tcl`) are 510.06 um wide and 71.88 um tall. The cell's origin is the ladder's north-west corner, so that the block placed there has each tap input directly over the ladder's tap, and it spans x = 253.47 to 763.52 um. From south to north it holds a VSS strap, a band with R_ISO0 to R_ISO3 and the hold-offs, nine metal3 tracks, the gate straps, one row with every input device, cascode, replica and copy, the VCAS strap, the OUT strap, then R_L, XC_PB and the pfet load beside one another, and the VDD strap. The power-on path (R_POR, C_POR, the inverter and M_PRE0) lies west of the row.
 
 Each cell is split into legs, which LVS merges. A leg is an input device of 30 fingers with every gate contacted on its south side, and a cascode of the same fingers directly above it with every gate contacted on its north side. The input's drain columns run straight up in metal1 into the cascode's source columns, and a metal1 strap between the two devices joins the middle node of all legs of one cell. Each device has its own p+ guard ring, shared with its neighbours of the same finger, so the row is tied to the substrate at every leg. The legs line up on the ring between input and cascode, so that a leg of 4.68 um fingers reaches 0.68 um further south and north than one of 4 um fingers. Where the finger changes, the legs stand 0.5 um apart with a ring side each.
 
@@ -144,9 +144,9 @@ The pfet load lies north of the OUT strap in one n-well: a dummy, M_PLOAD in 5 l
 
 XC_PB is eight MIMs of 25 by 25 um in a row between R_L and the pfet load, 1.2 um apart, which keeps each capacitor 1.34 um from any metal3 but its own plate. Each bottom plate reaches the VDD strap through its own via3 strip and metal4, and each top plate reaches PB through a metal4 tongue, a via4 beyond the capacitor and a metal5 bus over the MIMs, which comes down to the collector at its east end. R_L is one generator cell of 12 legs of 5.73/21.7 um with its south heads on the OUT strap.
 
-The hold-offs lie in the band between the R_ISOs, 3.5 um clear of the tap risers, in the order of the table in the script. Each nfet's ring goes to the VSS strap, and the five pfets (M_HP3, M_HP0, M_HP1, M_HPD0, M_HP2) share one n-well, tied through their rings and sources to a VDD track. M_ON0 and M_ON3 are fractions of a replica and are drawn at their own width. R_ISOk is turned a quarter and lies under the east end of cell k, with its west head rising into the Tk strap.
+The hold-offs lie in the band between the R_ISOs, 3.5 um clear of the tap risers, in the order of the table in the script. Each nfet's ring goes to the VSS strap, and the three pfets (M_HP3, M_HP0, M_HP1) share one n-well, tied through their rings and sources to a VDD track. M_ON3 is a fraction of a replica and is drawn at its own width. R_ISOk is turned a quarter and lies under the east end of cell k, with its west head rising into the Tk strap.
 
-R_POR is one snake drawn by the generator, 25 fingers of 0.69 by 48.15 um, which Magic extracts as one resistor of 1199.9 um. The generator draws a snake's heads without li or metal, so the script adds them. C_POR stands above the VSS strap with its strip on the strap, and its top plate joins PON in metal4. M_PRE0 lies west of the first dummy at the height of the inputs. Its two source columns join the T0 strap, run on west from cell 0, from the south, and its drain column rises north to the west end of the OUT strap, so T0 and OUT meet only inside the device.
+R_POR is one snake drawn by the generator, 25 fingers of 0.69 by 48.15 um, which Magic extracts as one resistor of 1199.9 um. The generator draws a snake's heads without li or metal, so the script adds them. C_POR stands above the VSS strap with its strip on the strap, and its top plate joins PON in metal4. The generator's bottom-plate strip carries metal4 up the capacitor's east side, between the top plate and PON, so the PON bar passes north of the capacitor and drops to the inverter's gate beside it. A bar at the inverter's own height, which follows the row, shorts PON to VSS through the strip once the row sits 2.2 um lower, as it does with nine tracks. M_PRE0 lies west of the first dummy at the height of the inputs. Its two source columns join the T0 strap, run on west from cell 0, from the south, and its drain column rises north to the west end of the OUT strap, so T0 and OUT meet only inside the device.
 
 | Net | Wiring |
 |---|---|
@@ -164,7 +164,7 @@ R_POR is one snake drawn by the generator, 25 fingers of 0.69 by 48.15 um, which
 | T0, T1, T3 | metal4 | south edge, x = 465.12, 517.40 and 717.20 um |
 | T2 | metal5 | south edge, x = 628.40 um |
 | IB0 to IB3 | metal3 | east edge (x = 763.52 um), tracks 0.5 um wide from y = 11.145, 12.245, 13.345 and 14.445 um |
-| VCAS | metal2 | east edge, y = 36.675 to 37.875 um |
+| VCAS | metal2 | east edge, y = 34.475 to 35.675 um |
 | OUT | metal4 | north edge, x = 323.56 um |
 | VDD | metal4 | north edge, the VDD strap |
 | VSS | metal4 | south edge, the west VSS bar at x = 326.5 to 329.5 um |
@@ -173,18 +173,18 @@ Coordinates are from the ladder's west edge and from the block's south edge. Eve
 
 ## Gain cell results
 
-These figures come from one `signoff run signoff/gain_cells.toml -j 1`, with the row simulated on the extracted gain cells and ladder at the four corners. The run took 2 min 41 s, and drawing the block about 2 s.
+These figures come from one `signoff run signoff/gain_cells.toml -j 2`, with the row simulated on the extracted gain cells and ladder at the four corners. The run took 1 min 38 s, and drawing the block about 2 s.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no errors |
-| LVS | match, 56 devices and 12 ports after merging, with the shorted dummies dropped |
-| Cell current over 150 IBk, worst of cells 0 to 3 (row, 0.9 to 1.1) | tt 1.010, ss_cold 0.995, ss_hot 1.004, ff_hot 1.058 |
+| LVS | match, 48 devices and 12 ports after merging, with the shorted dummies dropped |
+| Cell current over 150 IBk, worst of cells 0 to 3 (row, 0.9 to 1.1) | tt 1.009, ss_cold 0.995, ss_hot 1.004, ff_hot 1.057 |
 | OUT over RFIN at 770 MHz, cell 0 on (printed) | tt 18.23, ss_cold 18.53, ss_hot 16.51, ff_hot 16.40 dB |
 
-The bench (`benches/gain_cells_block.sp`) takes VBN from the ITAIL fixture into a 20/1 diode and feeds one IBk at a time with 100 uA from a pfet_01v8 mirror, measured through a 0 V source. VCAS comes from the cascode_bias schematic and RFIN is terminated by the termination schematic with the 20 nH coil, and OUT carries 1 pF for the buffer. The block's supply current, through a 0 V source, carries the cell under test through R_L and the pfet load, the load's bias branch, which the copy of replica k sets to about IBk, and, with cell 0 or 3 on, the hold-off mirrors. The bench subtracts IBk and divides by 150 IBk. On the schematic at tt, a scratch copy of the bench that also reads the input devices' own current gave 1.0099 against 1.0088 for cell 0, 1.0056 against 1.0053 for cells 1 and 2, and 1.0093 against 1.0053 for cell 3, where the hold-off mirrors carry 3 IB3/4.
+The bench (`benches/gain_cells_block.sp`) takes VBN from the ITAIL fixture into a 20/1 diode and feeds one IBk at a time with 100 uA from a pfet_01v8 mirror, measured through a 0 V source. VCAS comes from the cascode_bias schematic and RFIN is terminated by the termination schematic with the 20 nH coil, and OUT carries 1 pF for the buffer. The block's supply current, through a 0 V source, carries the cell under test through R_L and the pfet load, the load's bias branch, which the copy of replica k sets to about IBk, and, with cell 3 on, the hold-off mirrors. The bench subtracts IBk and divides by 150 IBk. On the schematic at tt, a scratch copy of the bench that also read the input devices' own current gave 1.0088 for cell 0 and 1.0053 for cells 1 to 3, with the hold-offs of cells 2 and 3 still in the schematic. The row now reads 1.0088 for cell 0, 1.0055 for cells 1 and 2, and 1.0093 for cell 3, where the hold-off mirrors carry 3 IB3/4 (`signoff sim signoff/gain_cells.toml gain_cells_block --schematic`).
 
-On the schematic the row reads 1.010 (tt) and 1.043 (ff_hot) for cell 0, and 1.006 at both corners for cells 1 to 3. The extracted block reads the same at tt but 1.058 and 1.034 at ff_hot, where OUT sits at 1.25 V. The difference was not traced further. With ten mismatch samples at tt (`signoff sim signoff/gain_cells.toml gain_cells_block --samples 10`) the layout's ratios spread from 0.94 to 1.15 for cell 0 (sigma 0.074) and from 0.91 to 1.11 for cells 1 to 3 (sigma 0.048 to 0.058), which the row does not cover (`doc/notes/cells-replica-mismatch.md`).
+On the schematic the row reads 1.009 (tt) and 1.042 (ff_hot) for cell 0, 1.006 at both corners for cells 1 and 2, and 1.009 and 1.010 for cell 3. The extracted block reads the same at tt but 1.057 for cell 0, 1.034 for cells 1 and 2 and 1.038 for cell 3 at ff_hot, where OUT sits at 1.25 V. The difference was not traced further. With ten mismatch samples at tt (`signoff sim signoff/gain_cells.toml gain_cells_block --samples 10`) the layout's ratios spread from 0.93 to 1.09 for cell 0 (sigma 0.055) and from 0.92 to 1.12 for cells 1 to 3 (sigma 0.032 to 0.060), which the row does not cover (`doc/notes/cells-replica-mismatch.md`).
 
 Extracted capacitance between nets of the gain cells, from the same run:
 
@@ -193,22 +193,22 @@ Extracted capacitance between nets of the gain cells, from the same run:
 | T0 and OUT | 1.02 fF | 0.97 fF between M_PRE0's own drain and source columns (li and metal1 of the generator's device, 5 um long), 0.05 fF in the rest of the wiring |
 | T1, T2 or T3 and OUT | 0.03 fF each | |
 | one tap and another | none | |
-| a tap and an IBk | 0.60 fF at most (T1 and IB0) | |
-| T2 or T3 and H1 | 1.0 and 1.7 fF | the H1 track under the tap risers |
-| T0 and VSS | 117 fF | |
+| a tap and an IBk | 0.49 fF at most (T1 and IB0) | |
+| T2 or T3 and H1 | 1.0 and 1.6 fF | the H1 track under the tap risers |
+| T0 and VSS | 116 fF | |
 | T1, T2 or T3 and VSS | 63 to 64 fF | |
 | Tk and its middle node Dk | 30 fF (T0), 13 fF (T1 to T3) | |
 | Tk and VCAS | 1.1 fF (T0), 0.5 to 0.9 fF (T1 to T3) | |
 | VCAS and OUT | 171 fF | the cascodes' gates beside their drain columns |
-| VCAS and VSS | 172 fF | |
+| VCAS and VSS | 167 fF | |
 | OUT and Dk | 264 fF (D0), 113 fF (D1 to D3) | the cascodes' own drain and source columns |
 | OUT and PS, PB, VDD | 82, 37 and 25 fF | mostly inside the pfet load (`doc/notes/cells-layout-pload-coupling.md`) |
 | OUT and VSS | 81 fF | |
 | PB and VDD | 494 fF | the XC_PB plates, counted as wiring as in the ladder |
 
-The T0 figure was split by extracting a copy of the block without M_PRE0's device cell, which left 0.05 fF. M_PRE0's own drain-to-source capacitance in its off state is the device's and lies in its model.
+The T0 figure was split by extracting a copy of the block without M_PRE0's device cell, which left 0.05 fF. That copy still held the hold-offs of cells 2 and 3, and T0 to OUT read 1.02 fF in both drawings. M_PRE0's own drain-to-source capacitance in its off state is the device's and lies in its model.
 
-With the extracted gain cells in place of their schematic netlist (which carries wire-load estimates, 50 fF on OUT and 20 fF on each tap), the `ac` bench of the whole LNA, run one corner at a time through `signoff sim` on a scratch copy of `signoff/noon_ladder.toml` without mismatch samples, gave the figures below. The other blocks were schematics, and no other bench was run.
+With the extracted gain cells in place of their schematic netlist (which carries wire-load estimates, 50 fF on OUT and 20 fF on each tap), the `ac` bench of the whole LNA, run one corner at a time through `signoff sim` on a scratch copy of `signoff/noon_ladder.toml` without mismatch samples, gave the figures below. The other blocks were schematics, and no other bench was run. These figures were taken on the drawing and schematic that still held the hold-offs of cells 2 and 3, and the bench was not run again after their removal.
 
 | Row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
