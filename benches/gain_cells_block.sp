@@ -40,7 +40,7 @@ rcoil coil 0 5.03
 
 * vmdd carries the block's supply current: the cell under test through R_L and the
 * pfet load, the load's bias branch, which the copy of replica k sets to about IBk,
-* and, with cell 0 or 3 on, the hold-off mirrors (about IB0/5 or 3 IB3/4)
+* and, with cell 3 on, the hold-off mirrors (about 3 IB3/4)
 vmdd vdd vddc 0
 xladder rfin t0 t1 t2 t3 0 ladder
 xcells t0 t1 t2 t3 ib0 ib1 ib2 ib3 vcas out vddc 0 gain_cells
