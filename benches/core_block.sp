@@ -13,12 +13,12 @@ xtail itail vdd tail_source
 xcontrol vctrl vdd control_source fraction={percent / 100}
 xtrim trim2 trim1 trim0 vdd trim_drivers code=4
 
-* 50 ohm source, termination and the 20 nH coil of Q 15
+* 50 ohm source, termination and the 18 nH coil of Q 15
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 xterm rfin 0 termination
-lcoil rfin coil 20n
-rcoil coil 0 5.03
+lcoil rfin coil 18n
+rcoil coil 0 4.52
 
 xcore rfin vctrl trim2 trim1 trim0 itail vbn vcas out vdd 0 core
 xbias vbn vcas vdd 0 cascode_bias

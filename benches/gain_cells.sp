@@ -11,12 +11,12 @@ xtail itail vdd tail_source
 xcontrol vctrl vdd control_source fraction={percent / 100}
 xtrim trim2 trim1 trim0 vdd trim_drivers code=4
 
-* input: 50 ohm source, termination and the 20 nH coil of Q 15
+* input: 50 ohm source, termination and the 18 nH coil of Q 15
 vsrc src 0 dc 0 ac 0
 rsrc src rfin 50
 xterm rfin 0 termination
-lcoil rfin coil 20n
-rcoil coil 0 5.03
+lcoil rfin coil 18n
+rcoil coil 0 4.52
 
 xsteer vctrl trim2 trim1 trim0 itail vbn ib0s ib1s ib2s ib3s vdd 0 steering
 vm0 ib0s ib0 0

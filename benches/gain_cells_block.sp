@@ -31,12 +31,12 @@ vm1 ib1s ib1 0
 vm2 ib2s ib2 0
 vm3 ib3s ib3 0
 
-* input: 50 ohm source, termination and the 20 nH coil of Q 15
+* input: 50 ohm source, termination and the 18 nH coil of Q 15
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 xterm rfin 0 termination
-lcoil rfin coil 20n
-rcoil coil 0 5.03
+lcoil rfin coil 18n
+rcoil coil 0 4.52
 
 * vmdd carries the block's supply current: the cell under test through R_L and the
 * pfet load, the load's bias branch, which the copy of replica k sets to about IBk,
