@@ -255,11 +255,13 @@ any of them.
      - Retuning the coil toward 770 MHz raises RFIN/EMF by 0.002 while S11 at
        470 MHz with cell 0 off reaches -9.0 dB.
      - serious
-     - No retune. The capacitance at T0 is budgeted with the cell 0 width
-       that the noise row needs, and its on-off change is held to what S11
-       allows with the coil 10 % off.
-     - ``ac`` s11_worst_db at every VCTRL step and corner, and one run outside
-       CI with the coil 10 % either way (doc/notes/crossed-corners.md).
+     - No retune toward 770 MHz. The coil keeps the input resonance near
+       600 MHz with the larger input capacitance (18 nH with cell 0 at 1404 um
+       and C_IN at 80 pF on the extracted core), and cell 0's width is held to
+       what S11 allows with the coil 10 % either way.
+     - ``ac`` s11_worst_db at every VCTRL step and corner on the extracted
+       core, and runs outside CI with the coil at 16.2 and 19.8 nH
+       (-10.38 dB or better at the four corners).
    * - 29
      - With a larger C_IN, IB0 slews about 74 pF at power-up, so T0 is 17 to
        53 mV short at the end of a 0.8 us step and step 1 reads 3 to 6 dB low.

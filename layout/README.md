@@ -6,19 +6,19 @@ Each drawn block has a Magic Tcl script here that draws it from the kit's device
 
 ![ladder](../doc/layout_ladder.png)
 
-The ladder (`layout/ladder.tcl`) is 407.45 um wide and 118.0 um tall. Two cells come from the cap_mim_m3_1 generator: `ladder_unit`, the 8 um by 8 um unit, and `ladder_plate`, one C_IN plate. The top cell `ladder` places them as instances and carries the wiring in metal3, metal4 and metal5. C_IN lies to the west, the unit array to the east.
+The ladder (`layout/ladder.tcl`) is 811.66 um wide and 118.0 um tall. Two cells come from the cap_mim_m3_1 generator: `ladder_unit`, the 8 um by 8 um unit, and `ladder_plate`, one C_IN plate. The top cell `ladder` places them as instances and carries the wiring in metal3, metal4 and metal5. C_IN lies to the west, the unit array to the east.
 
-The six section capacitors are one array of 21 columns by 9 rows of units inside a ring of dummy units, 253 units in all at a pitch of 11.1 um by 9.6 um, so that every unit has the same neighbours. Each column holds one net pair. Its top plates are joined by a metal4 chain down the middle of the column and its bottom plates by a chain along the generator's contact strip on the east side. The two chains leave at opposite ends through the ring, and each dummy that a chain passes is tied to that chain's net. Sections 1 and 3 send their top plates north and section 2 sends them south, so each tap meets the bottom plates of the next section's series units on the same side. Shunt bottom plates are on VSS, series bottom plates on the tap nearer the input and the C_IN bottom plates on IN.
+The six section capacitors are one array of 27 columns by 9 rows of units inside a ring of dummy units, 319 units in all (207 active) at a pitch of 11.1 um by 9.6 um, so that every unit has the same neighbours. Each column holds one net pair. Its top plates are joined by a metal4 chain down the middle of the column and its bottom plates by a chain along the generator's contact strip on the east side. The two chains leave at opposite ends through the ring, and each dummy that a chain passes is tied to that chain's net. Sections 1 and 3 send their top plates north and section 2 sends them south, so each tap meets the bottom plates of the next section's series units on the same side. Shunt bottom plates are on VSS, series bottom plates on the tap nearer the input and the C_IN bottom plates on IN.
 
 | Section | Columns, west to east | Series units | Shunt units | Spare slots |
 |---|---|---|---|---|
-| 1 | P P P S S P P P | 13 (7 and 6) | 54 | 5 |
-| 2 | P P S P P P | 8 | 45 | 1 |
-| 3 | P P P S P P P | 8 | 53 | 2 |
+| 1 | P P P S P S P P P | 13 (7 and 6) | 62 | 6 |
+| 2 | P P P P S P P P P | 6 | 59 | 16 |
+| 3 | P P P P S P P P P | 8 | 59 | 14 |
 
-The series columns sit at the centre of their section. Their centroid lies within 0.05 column of the shunt units' in sections 1 and 3. In section 2 it lies 0.6 column (6.7 um) away, because five shunt columns cannot sit evenly about one series column. Spare slots are dummies at the ends of short columns, next to the ring.
+The series columns sit at the centre of their section, and the shunt columns lie symmetrically about them, with the shorter shunt columns spread so that the shunt centroid stays within about a quarter of a column of the series centroid. Spare slots are dummies at the ends of short columns, next to the ring.
 
-C_IN is set by `c_in_pf` at the top of the script (25.05 pF, the value of the former 188 units at tt). The plates are as tall as the nine unit rows (86.4 um), as few as keep each plate at most 50 um wide, and as wide as the model's area and edge terms need at tt. The script prints the plate count and size, which the C_IN instance in `xschem/ladder.sch` must carry as MF, W and L (today 3 plates of 48.07 um by 86.4 um). LVS fails if the two differ.
+C_IN is set by `c_in_pf` at the top of the script (80 pF, so that T0 sees about 0.95 of RFIN at 770 MHz). The plates are as tall as the nine unit rows (86.4 um), as few as keep each plate at most 50 um wide, and as wide as the model's area and edge terms need at tt. The script prints the plate count and size, which the C_IN instance in `xschem/ladder.sch` must carry as MF, W and L (today 10 plates of 46.04 um by 86.4 um). LVS fails if the two differ.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -220,6 +220,16 @@ With the extracted gain cells in place of their schematic netlist (which carries
 Figures in parentheses come from the same bench on the schematic netlists (`signoff sim signoff/noon_ladder.toml ac --samples 0`). The extracted cells cost 0.5 to 0.9 dB of gain at VCTRL_MIN, mostly through the wiring capacitance on OUT, and at ss_hot they bring the gain at VCTRL_MAX under the limit of -27 dB that the schematic misses by 0.74 dB.
 
 Several things in this flow were not obvious. Magic's `units microns`, left set after reading the ladder's bounding box, makes the generators draw devices with neither contacts nor guard ring, so the script sets `units default` again. `load` reads a cell saved by an earlier run, so the script deletes its own cells before it draws (`doc/notes/cells-layout-stale-cells.md`). Magic keeps a head's metal1 as several rectangles, so the script finds a resistor's heads by their contacts, and the generator draws a snake's heads with neither li nor metal. Magic extracts a snake about 3.8 um shorter than its fingers times their length, so R_POR's finger length is set for an extracted 1200 um. R_POR was first drawn alone in a scratch cell and extracted as one resistor with its two terminals before it went into the block. With every gate contacted on one side (`min_allc 0`), the generator's contact pads lie closer than the poly and li spacing at the 0.48 um finger pitch, so the script joins them into one bar of poly, li and metal1. A via4 may not sit over a MIM's top contact, and a MIM must keep 1.34 um from any metal3 but its own plate, even from a strap of the same net (`doc/notes/cells-layout-revision-drc.md`). A bench that uses a listed cell with no layout makes its row "met on the schematic", which fails, so the bench includes the schematics of cascode_bias and termination as fixtures.
+
+## Core
+
+![core](../doc/layout_core.png)
+
+The core (`layout/core.tcl`) places the three drawn blocks and wires them, and is 1251.9 um wide and 283.2 um tall. The ladder sits at its own origin. The gain cells sit on its north edge with their west edge on the ladder's, so each tap input lands on the ladder's tap pin in the same metal; the script stops if one does not. The steering sits 20 um east of both, with its north edge 5 um under the lowest of the gain cells' IB tracks. Each IBk rises in metal4 from the steering's pin and runs west in metal3 into the gain cells' track. The three VSS pins meet on a metal5 strap 10 um south of the blocks, and the two VDD pins on a metal5 path round the west end of the steering and over the gain cells. Port and tap positions are read from the blocks' own .mag labels, so a change of a block moves the wiring with it.
+
+The core is judged by `signoff/core.toml`: DRC, LVS against `build/lvs/core.spice` (the three leaf netlists and `spice/core.spice`), extraction and one row on the core alone (`benches/core_block.sp`: the gain from RFIN to OUT at 770 MHz must span at least 40 dB from VCTRL_MIN to VCTRL_MAX at code 4, with the termination, the coil and the cascode bias as schematic fixtures).
+
+`make extract` writes `build/extracted/core.spice` through `signoff extract` and then `build/extracted/core_merged.spice`, in which `scripts/merge_fingers.tcl` joins the fingers of each transistor into devices of at most 50 fingers (3585 devices become 861). `signoff/noon_ladder.toml` simulates that netlist wherever a bench instantiates the core: the `ac` and `noise` benches of the whole LNA. The benches that the specification judges on transistors (`function`, `p1db`, `stability` and `trim`) use `core_schematic`, the same core from its leaf schematics. One `ac` run at one corner takes about 40 s on the joined netlist against about 9 minutes on Magic's netlist of single fingers.
 
 ## Adding a block
 
