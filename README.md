@@ -1,52 +1,64 @@
 # noon-ladder
 
-noon-ladder is a single-ended variable-gain LNA for the 470 to 770 MHz front end of a one-segment ISDB-T tuner, on SKY130 1.8 V devices. It steers 40 dB of gain continuously from one control voltage, and its dB law is trimmed flat by a 3-bit code so that the tuner's AGC loop sees a constant slope.
+noon-ladder is a single-ended variable-gain LNA for the 470 to 770 MHz front end of a one-segment ISDB-T tuner, on SKY130 1.8 V devices. It steers about 50 to 55 dB of gain continuously from one control voltage, and its dB law is trimmed by a 3-bit code so that the tuner's AGC loop sees a constant slope.
 
-The input drives a three-section capacitive ladder. Four cascoded common-source cells, one on each tap, share one resistive load, and a cascade of three differential pairs steers one constant tail current between their gate biases. As VCTRL rises the current moves from the cell on tap 0 to the cell on tap 3, so the gain falls smoothly by the ladder's 52 dB. The off cells' gates are held near VSS, so tap-0 signal does not leak to the output at low gain. A differential pair with one gate at AC ground turns the single-ended output into the differential drive of the mixers. The circuit is the MOS form of the ladder LNA in "A Digital Terrestrial Television 1-segment Tuner for Mobile Appliances" (section 2, figure 4).
+The input drives a three-section capacitive ladder. Four cascoded common-source cells, one on each tap, share one load at OUT, and a cascade of differential pairs steers one constant tail current between their gate biases. As VCTRL rises the current moves from the cell on tap 0 to the cell on tap 3, so the gain falls by the ladder's 57 dB. Two stacked pairs at the head hand cell 0 over to cell 1, a small boost pair adds 9 % of the tail to cell 0 near maximum gain, and pairs 2 and 3 see VCTRL through a resistive attenuator of 0.64, which widens their transitions so the law has no plateaus. The hold-offs of cells 0 and 1 keep their gates near VSS once later cells carry the tail, so tap-0 signal does not leak to the output at low gain. A differential pair with one gate at AC ground turns the single-ended output into the differential drive of the mixers. The circuit is the MOS form of the ladder LNA in "A Digital Terrestrial Television 1-segment Tuner for Mobile Appliances" (section 2, figure 4).
 
 ```
  RFIN --+-- C_IN -- T0 -- CS1 -- T1 -- CS2 -- T2 -- CS3 -- T3
         |           |     CP1    |     CP2    |     CP3    |
   R_T  ===        cell 0       cell 1       cell 2       cell 3   (cascoded, drains tied)
   coil ===          +------------+-----+------+------------+
-       VSS                            OUT -- R_L -- VDD
+       VSS                            OUT -- R_L and pfet load -- VDD
                                        +-- C_B -- buffer -- OUTP/OUTN -- mixer input
  VCTRL, TRIM2..0 -- steering -- IB0..IB3 -- replicas in gain_cells -- gate bias of T0..T3
  ITAIL -- reference diode -- VBN -- steering tail, cascode_bias, buffer tail
 ```
 
+The ladder, the gain cells and the steering are drawn in Magic and placed as one core, which is extracted whole. The termination, the cascode bias and the buffer stay schematics.
+
+![core](doc/layout_core.png)
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/noon_ladder.toml` of the schematic netlists (estimated wire loads, no extracted layout) at the four corners of the specification. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone (`signoff run` on every configuration in `signoff/`) at the four corners of the specification. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Gain at VCTRL_MIN, 470 MHz (`ac`) | at least 13 dB | 22.1 | 25.1 | 18.0 | 18.1 | met, schematic |
-| Gain at VCTRL_MIN, 770 MHz (`ac`) | at least 13 dB | 21.4 | 24.1 | 17.2 | 17.6 | met, schematic |
-| Gain at VCTRL_MAX, 770 MHz (`ac`) | at most -27 dB | -30.4 | -28.0 | -33.2 | -32.6 | met, schematic |
-| Worst S11, 470 to 770 MHz, every VCTRL step (`ac`) | at most -10 dB | -14.0 | -12.7 | -14.8 | -14.6 | met, schematic |
-| Noise figure at VCTRL_MIN, 770 MHz (`noise`) | at most 6 dB | 5.80 | 4.76 | 7.64 | 7.16 | open |
-| Noise figure, typical (`noise`, stretch) | at most 4.5 dB | 5.80 | | | | stretch, missed |
-| Law error after trim (`trim`, 10 samples) | at most 2 dB | 3.96 | 4.01 | 2.87 | 3.67 | open |
-| Law error before trim (`trim`, 10 samples) | printed | 3.97 | 3.85 | 3.04 | 4.09 | printed |
-| Input P1dB at VCTRL_MAX, 770 MHz (`p1db`) | at least -10 dBm | above 5 | above 5 | above 5 | 4.0 | met, schematic |
-| Supply current, any VCTRL step (`function`) | at most 22 mA | 20.6 | | | | met, schematic |
-| Gain span in a transient (`function`) | at least 40 dB | 52.1 | 49.1 | 51.0 | 50.6 | met, schematic |
+| Gain at VCTRL_MIN, 470 MHz (`ac`) | at least 13 dB | 23.9 | 26.3 | 20.0 | 19.3 | met, extracted core |
+| Gain at VCTRL_MIN, 770 MHz (`ac`) | at least 13 dB | 21.7 | 23.5 | 17.9 | 17.8 | met, extracted core |
+| Gain at VCTRL_MAX, 770 MHz (`ac`) | at most -27 dB | -31.4 | -29.6 | -32.3 | -33.5 | met, extracted core |
+| Worst S11, 470 to 770 MHz, every VCTRL step (`ac`) | at most -10 dB | -11.7 | -11.0 | -12.4 | -12.1 | met, extracted core |
+| Noise figure at VCTRL_MIN, 770 MHz (`noise`) | at most 6 dB | 5.04 | 4.12 | 6.45 | 6.36 | open |
+| Noise figure, typical (`noise`, stretch) | at most 4.5 dB | 5.04 | | | | stretch, missed |
+| Law error after trim (`trim`, 10 samples) | at most 2 dB | 2.86 | 3.65 | 2.98 | 2.62 | open |
+| Law error before trim (`trim`, 10 samples) | printed | 2.93 | 4.26 | 3.07 | 2.73 | printed |
+| Input P1dB at VCTRL_MAX, 770 MHz (`p1db`) | at least -10 dBm | 4.9 | above 5 | 4.4 | 3.1 | met, schematic |
+| Supply current, any VCTRL step (`function`) | at most 22 mA | 21.6 | | | | met, schematic |
+| Gain span in a transient (`function`) | at least 40 dB | 53.9 | 53.9 | 48.1 | 51.8 | met, schematic |
 | Model against transistors (`model`) | at most 1 dB | | | | | open, no model yet |
+
+`p1db` steps the input from -25 to +5 dBm. Above 5 means that the gain had not moved by 1 dB at +5 dBm, and the bench prints 5 as its figure.
 
 The project's own rows, from the same run:
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Rollett factor K, 10 MHz to 5 GHz (`stability`) | at least 1 | 873 | 837 | 1954 | 1017 |
-| \|Delta\| of the two-port (`stability`) | at most 1 | 0.17 | 0.20 | 0.17 | 0.15 |
-| IB2/ITAIL at VCTRL_MAX, worst code (`steering`) | at most 0.01 | 0.0016 | 0.0010 | 0.0081 | 0.0028 |
+| Rollett factor K, 10 MHz to 5 GHz (`stability`) | at least 1 | 696 | 674 | 1394 | 831 |
+| \|Delta\| of the two-port (`stability`) | at most 1 | 0.22 | 0.23 | 0.24 | 0.23 |
+| Gain at VCTRL_MAX, ten samples (`ac`) | at most -27 dB | | -24.8 (open) | | |
+| Gain change with TRIM pins open (`ac`) | at most 0.1 dB | below 1e-8 | below 1e-8 | below 1e-8 | below 1e-8 |
+| IB0/ITAIL at VCTRL_MIN (`steering`) | at least 0.95 | 1.05 | 0.99 | 0.99 | 1.09 |
+| IB1/ITAIL at VCTRL_MIN (`steering`, and ten samples at ss_hot) | at most 0.1 | 0.037 | 0.030 | 0.059 | 0.044 |
+| Output mirror error (`steering`) | at most 0.05 | 0.016 | 0.010 | 0.018 | 0.025 |
+| Top pair drain-source voltage (`steering`) | at least 0.1 V | 0.43 | 0.37 | 0.41 | 0.50 |
 | VR2 monotonic over the eight codes (`steering`) | 1 | 1 | 1 | 1 | 1 |
-| Gain change with TRIM pins open (`ac`) | at most 0.1 dB | below 1e-6 | below 1e-6 | below 1e-6 | below 1e-6 |
-| Cell current over 150 IBk, cells 0 to 3 (`gain_cells`) | 0.9 to 1.1 | 1.00 to 1.01 | 1.02 to 1.03 | 1.02 to 1.04 | 1.00 to 1.03 |
-| Least input-device margin above saturation (`gain_cells`) | at least 0.1 V | 0.21 | 0.19 | 0.22 | 0.24 |
+| Overshoot after a full VCTRL step (`steering_step`) | at most 1.1 | 1.010 | 1.008 | 1.013 | 1.013 |
+| Cell current over 150 IBk at one step per cell (`gain_cells`) | 0.9 to 1.1 | 1.00 to 1.00 | 1.01 to 1.03 | 1.02 to 1.04 | 1.00 to 1.03 |
+| Least input-device margin above saturation (`gain_cells`) | at least 0.1 V | 0.21 | 0.18 | 0.22 | 0.23 |
+| Largest hold-off share of IBk (`gain_cells`, and ten samples at tt) | at most 0.05 | below 1e-5 | below 1e-8 | 0.0033 | 0.0002 |
 
-`p1db` steps the input from -25 to +5 dBm. Above 5 means that the gain had not moved by 1 dB at +5 dBm, and the bench prints 5 as its figure.
+The drawn blocks pass their own configurations in the same run: `signoff/ladder.toml`, `signoff/steering.toml`, `signoff/gain_cells.toml` and `signoff/core.toml` each end in SIGNOFF PASS, with no DRC error, an LVS match and their own row met on the extracted block. The extracted capacitance from T0 to OUT in the gain cells is 1.02 fF, of which 0.97 fF lies inside the power-on switch (layout/README.md). The crossed corners (slow and cold with low passives, fast and hot at 1.62 V and the others) were run once outside CI (doc/notes/crossed-corners.md), and two misses stand in `signoff/pending`.
 
 ## Ports
 
@@ -61,51 +73,58 @@ The project's own rows, from the same run:
 
 ## Blocks
 
-Leaf cells are xschem schematics in `xschem/`, netlisted into `build/netlist/` (with estimated wire loads) and `build/lvs/` (without them). The whole LNA and the bench fixtures are SPICE in `spice/`.
+Leaf cells are xschem schematics in `xschem/`, netlisted into `build/netlist/` (with estimated wire loads) and `build/lvs/` (without them). The core, the whole LNA and the bench fixtures are SPICE in `spice/`. The drawn blocks have one Magic Tcl script each in `layout/`, described in `layout/README.md`.
 
-| Block | Contents |
-|---|---|
-| termination | 50 ohm of res_high_po in eight parallel legs |
-| ladder | C_IN and three series-shunt sections, cap_mim_m3_1 arrays of one 8 um unit |
-| gain_cells | four cascoded nfet_01v8 cells, 1/150 replicas, R_ISO, hold-offs, R_L |
-| steering | reference diode, three stacked pairs, pfet mirrors, res_high_po divider, trim tree and weak pulls |
-| cascode_bias | diode-connected cell replica that sets VCAS, decoupled by a MIM |
-| buffer | resistively loaded nfet pair with C_B coupling, 4.5 mA tail from VBN |
-| noon_ladder | the blocks above and the 32 nH input coil of Q 15 (`spice/noon_ladder.spice`) |
+| Block | Contents | Drawn |
+|---|---|---|
+| termination | 50 ohm of res_high_po in eight parallel legs | no |
+| ladder | C_IN of 80 pF as ten plates, and three series-shunt sections of 8 um cap_mim_m3_1 units (steps of 16.3, 22.2 and 19.0 dB) | yes |
+| gain_cells | four cascoded nfet_01v8 cells (cell 0 of 1404 um, cells 1 to 3 of 600 um), 1/150 replicas, R_ISO, difference-gated hold-offs on cells 0 and 1, a power-on path that charges C_IN through cell 0, R_L of 110 ohm beside a pfet_01v8_lvt load | yes |
+| steering | reference diode and a low-voltage tail, two stacked head pairs, a boost pair, pairs 2 and 3 behind a 0.64 attenuator, pfet_01v8 output mirrors with lvt follower level shifts, a 250-unit res_high_po divider, the trim tree and weak pulls | yes |
+| core | the ladder, the gain cells and the steering, placed and wired (`spice/core.spice`, `layout/core.tcl`) | yes |
+| cascode_bias | diode-connected cell replica that sets VCAS, decoupled by a MIM | no |
+| buffer | resistively loaded nfet pair (480 um) with C_B coupling, 4.0 mA tail from VBN | no |
+| noon_ladder | the core, the undrawn blocks and the 18 nH input coil of Q 15 (`spice/noon_ladder.spice`) | |
 
-The external coil resonates the input capacitance at 600 MHz. The mixer-input fixture (`spice/mixer_input.spice`) presents two nfet transconductor pairs, as the I and Q mixers will.
+The external coil resonates the input capacitance near 600 MHz. The mixer-input fixture (`spice/mixer_input.spice`) presents two nfet transconductor pairs, as the I and Q mixers will.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make netlist` | netlists every leaf cell |
-| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law fit, trim bench parsing); the last line reads `N passed, N failed` |
+| `make netlist` | netlists every leaf cell and the core |
+| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law calculation, trim bench parsing, finger merge); the last line reads `N passed, N failed` |
+| `make draw` | draws the ladder, the steering, the gain cells and the core into `build/layout/` |
+| `make extract` | extracts the core and joins the fingers of its transistors (`build/extracted/core_merged.spice`) |
+| `make layout` | draws, extracts and signs off every drawn block with its own configuration (DRC, LVS, extraction, its row) |
+| `make layout-png` | redraws the layout pictures in `doc/` from the GDS with KLayout (generated files) |
 | `make bench CORNER=tt` | every bench of the whole LNA at one corner, through `signoff sim`; `CORNER=ss TEMP=-30` is slow and cold, `CORNER=ss TEMP=85` slow and hot, `CORNER=ff` fast and hot. Every bench runs, and the last line lists those with a missed row or a failed run, which makes the target fail |
 | `make bench-ac CORNER=tt` | one bench at one corner |
 | `make trim GAINS=file` | prints the trim code for a part from three measured gains |
 | `make law` | the gain-law calculation behind the switch points and the trim (doc/notes/law-calculation.md) |
-| `make check` | what CI does: the tests, then `signoff run` on `signoff/noon_ladder.toml`, then the pending list |
+| `make check` | the tests, then `signoff run` on `signoff/noon_ladder.toml`, then the pending list |
 
-The test command of the project is `make test`.
+The test command of the project is `make test`. CI (`.ci/run`) runs it, then draws and extracts, then `signoff run` on every configuration in `signoff/`.
 
 A gains file for `make trim` holds the code that the part was measured at and three gains, VCTRL as a fraction of VDD and the gain in dB:
 
 ```
 code 4
-0.50 14.20
-0.60 1.10
-0.70 -12.00
+0.50 9.50
+0.60 -0.70
+0.70 -11.20
 ```
 
-The program prints the code that best straightens the law. It stops with a message and a non-zero exit on a missing, empty or malformed file (wrong number of gains, a word where a number belongs, a code outside 0 to 7).
+The program prints the code that best straightens the law. It stops with a message and a non-zero exit on a missing, empty or malformed file: VCTRL points other than the tester's 0.50, 0.60 and 0.70, a law that does not fall with VCTRL, a gain outside -60 to +40 dB, a code that is not plain decimal 0 to 7, a word where a number belongs.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a command that this project needs on the machine and does not contain. `signoff run signoff/noon_ladder.toml` runs every bench at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot), with ten mismatch samples for the gain law, and holds each figure to the locked limits in `signoff/noon_ladder.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason, which CI prints.
+The project is signed off by `signoff`, a command that this project needs on the machine and does not contain. `signoff run signoff/noon_ladder.toml` runs every bench at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot), with ten mismatch samples for the gain law and for the project's mismatch rows, and holds each figure to the locked limits in `signoff/noon_ladder.limits.toml`. `signoff/core.toml`, `signoff/ladder.toml`, `signoff/gain_cells.toml` and `signoff/steering.toml` judge the drawn blocks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason, which CI prints.
 
-Tools needed: ngspice, xschem, signoff, tclsh 8.6 with tcltest, GNU make, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
+The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`) and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`.
+
+Tools needed: ngspice, xschem, Magic, netgen, KLayout, signoff, tclsh 8.6 with tcltest, GNU make, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
 
 ## Not built yet
 
-The drawn core (ladder, gain cells and steering in Magic, with DRC, LVS and extraction), the real-number SystemVerilog model and its agreement row, `make agc`, `make datasheet` and the planted faults (two in circuits, one in the layout) are not built yet. Each stands in `signoff/pending`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
+The real-number SystemVerilog model and its agreement row, `make agc`, `make datasheet` and the planted fault that moves a figure of the model are not built yet. Each stands in `signoff/pending`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.

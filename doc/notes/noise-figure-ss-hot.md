@@ -65,3 +65,7 @@ The schematic has no bottom-plate capacitance under C_IN. The kit's extraction r
 ### Why the row stays above 6 dB
 
 F - 1 must be at most 2.98 for 6 dB, and the termination takes 1.41 of it at ss_hot. The kept design leaves 1.86 for the rest, 0.29 over. Cell 0 needs 15 mA and a width that S11 allows, and at 1404 um and 0.187 S it is 1.34 of that. Its part would fall to about 1.25 with the 16.5 mA that the steering's head stage is to give (calculated from gm, not simulated), and to 1.23 at 1800 um with the coil retuned (attempt 8). The back end is 0.45, held there by the gain at VCTRL_MAX at ss_cold. Between ss_cold and ss_hot the two resistive loads lose about 2.5 dB each to the resistor corners, so the hot corner runs with about 5 dB less gain than the cold corner that sets the limit. The head stage and the retuned coil together would bring ss_hot to about 6.1 dB. The termination, R_T's ceiling on the signal at RFIN, the 16.5 mA of cell current within the 22 mA supply limit and S11 leave no lever that reaches 6 dB at ss_hot on this topology.
+
+### On the extracted core
+
+With the redesigned steering at VCTRL_MIN (cell 0 at about 15 mA and cell 1 at about 0.9 mA at ss_hot, head boost included), C_IN at 80 pF rather than 120 pF (T0 at 0.95 of RFIN, which keeps the function bench's supply current at tt to 21.6 mA against 22 mA, because a larger C_IN holds cell 0's current up after each VCTRL step), the coil at 18 nH for the extracted input capacitance, and the core extracted, the `noise` bench reads 5.04 dB at tt, 4.12 dB at ss_cold, 6.45 dB at ss_hot and 6.36 dB at ff_hot (the final CI sign-off run). The row stays open at the two hot corners, 0.45 dB over, for the reasons above.
