@@ -7,11 +7,11 @@ E {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C_IN model=cap_mim_m3_1 W=46.04 L=86.4 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 1 0 {name=l1 lab=T0}
 C {devices/lab_pin.sym} 0 30 3 0 {name=l2 lab=IN}
-T {25 pf dc block, 0.6 db into t0; three plates, sized from c_in_pf in layout/ladder.tcl} 15 35 0 0 0.2 0.2 {}
+T {80 pf dc block, t0 at 0.95 of rfin; ten plates, sized from c_in_pf in layout/ladder.tcl} 15 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CS1 model=cap_mim_m3_1 W=8 L=8 MF=13 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 1 0 {name=l3 lab=T1}
 C {devices/lab_pin.sym} 300 30 3 0 {name=l4 lab=T0}
-T {sets 2.1 pf at the input pin} 315 35 0 0 0.2 0.2 {}
+T {13 units against cp1 for the first step} 315 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CP1 model=cap_mim_m3_1 W=8 L=8 MF=62 spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 1 0 {name=l5 lab=T1}
 C {devices/lab_pin.sym} 300 230 3 0 {name=l6 lab=VSS}
