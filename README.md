@@ -21,7 +21,7 @@ The ladder, the gain cells and the steering are drawn in Magic and placed as one
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`signoff run` on every configuration in `signoff/`) at the four corners of the specification. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of this revision on 2026-12-20 (`signoff run` on every configuration in `signoff/`, 11 minutes on 8 cores) at the four corners of the specification. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
