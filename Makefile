@@ -89,7 +89,9 @@ check: test signoff
 
 draw: $(DRAWN:%=build/layout/%.gds)
 
-# the gain cells line their taps up with the ladder's, and the core places all three
+# the gain cells line their tap inputs up with the ladder's taps, read from ladder.mag,
+# and the core places all three blocks
+build/layout/gain_cells.gds: build/layout/ladder.gds
 build/layout/core.gds: build/layout/ladder.gds build/layout/gain_cells.gds build/layout/steering.gds
 
 # the core as Magic extracts it, with the fingers of each transistor joined so that
@@ -107,9 +109,6 @@ layout: netlist draw extract
 	  signoff run signoff/$$name.toml -j $(LAYOUT_JOBS) || failed="$$failed $$name"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "drawn blocks not signed off:$$failed"; exit 1; fi
-
-# the gain cells line their tap inputs up with the ladder's taps, read from ladder.mag
-build/layout/gain_cells.gds: build/layout/ladder.gds
 
 # Magic waits on its console after a script error, so stdin is closed and the GDS is checked
 build/layout/%.gds: layout/%.tcl

@@ -58,7 +58,7 @@ The project's own rows, from the same run:
 | Least input-device margin above saturation (`gain_cells`) | at least 0.1 V | 0.21 | 0.18 | 0.22 | 0.23 |
 | Largest hold-off share of IBk (`gain_cells`, and ten samples at tt) | at most 0.05 | below 1e-5 | below 1e-8 | 0.0033 | 0.0002 |
 
-The drawn blocks pass their own configurations in the same run: `signoff/ladder.toml`, `signoff/steering.toml`, `signoff/gain_cells.toml` and `signoff/core.toml` each end in SIGNOFF PASS, with no DRC error, an LVS match and their own row met on the extracted block. The extracted capacitance from T0 to OUT in the gain cells is 1.02 fF, of which 0.97 fF lies inside the power-on switch (layout/README.md). The crossed corners (slow and cold with low passives, fast and hot at 1.62 V and the others) were run once outside CI (doc/notes/crossed-corners.md), and two misses stand in `signoff/pending`.
+The drawn blocks pass their own configurations in the same run: `signoff/ladder.toml`, `signoff/steering.toml`, `signoff/gain_cells.toml` and `signoff/core.toml` each end in SIGNOFF PASS, with no DRC error, an LVS match and their own row met on the extracted block. The extracted capacitance from T0 to OUT in the gain cells is 1.02 fF, of which 0.97 fF lies inside the power-on switch (layout/README.md). The crossed corners (slow and cold with low passives, fast and hot at 1.62 V and the others) were run once outside CI (doc/notes/crossed-corners.md), and two misses stand in `signoff/pending`. So does the slow recovery of cell 0 when VCTRL falls from VDD to VSS (about 6 dB short of its gain at the end of a 1 us hold), which the `function` bench does not step through (doc/notes/cells-holdoff-recovery.md).
 
 ## Ports
 
