@@ -231,8 +231,8 @@ any of them.
        worse in 9 of 40 samples.
      - moderate
      - The trim action is re-derived on the new law.
-     - ``trim`` prints trim_made_worse per sample and its mean over the
-       samples (a stretch row).
+     - ``trim`` prints made_worse per sample, and the stretch row
+       trim_made_worse its mean over the samples.
    * - 26
      - Every element at RFIN is in shunt, so RFIN sees at most 0.464 of the
        source EMF at ss_hot, not the 0.48 that an earlier budget assumed. At

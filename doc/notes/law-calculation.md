@@ -20,7 +20,7 @@ The width w is taken from the transistors rather than from n kT/q: a logistic fi
 | two head pairs, no boost | 2.79 | 2.88 | 3.29 | 2.76 | 14.0 / 1.0 mA |
 | design with the width held at its tt value | 2.88 | 2.99 | 2.87 | 2.80 | 15.7 / 0.5 mA |
 
-The transistors read 2.69 dB at tt, 2.74 at ss_cold, 2.74 at ss_hot and 2.57 at ff_hot at code 4 on the same placement (a 17-point AC deck of the whole LNA, schematic netlists, no mismatch), so the calculation is about 0.2 dB pessimistic at tt and 0.65 dB at ss_hot, where it widens pairs 2 and 3 with temperature more than the attenuated transistors do. The attenuator in front of pairs 2 and 3 removes the staircase of the first cut, and it costs no headroom because the attenuated control sits between VCTRL and a divider tap at 0.62 VDD. Its gain of 0.64 was set by the gain at VCTRL_MAX at ss_hot: with 0.56, pair 2 left cell 1 about 1.3 % of the tail at VCTRL_MAX at 85 C, and cell 1's tap is 41 dB above tap 3, so the gain there read -26.3 dB. The second head pair sharpens the turn-on of cell 1 (its share goes as the square of one logistic), so cell 1 stays near 1 mA at VCTRL_MIN at ss_hot while cell 0's share is still falling.
+The transistors read 2.75 dB at tt, 2.74 at ss_cold, 2.74 at ss_hot and 2.57 at ff_hot at code 4 with VR2 one divider unit lower, and 2.69 dB at tt at the placed VR2 (a 17-point AC deck of the whole LNA, schematic netlists, no mismatch), so the calculation is about 0.2 dB pessimistic at tt and about 0.6 dB at ss_hot, where it widens pairs 2 and 3 with temperature more than the attenuated transistors do. The attenuator in front of pairs 2 and 3 removes the staircase of the first cut, and it costs no headroom because the attenuated control sits between VCTRL and a divider tap at 0.62 VDD. Its gain of 0.64 was set by the gain at VCTRL_MAX at ss_hot: with 0.56, pair 2 left cell 1 about 1.3 % of the tail at VCTRL_MAX at 85 C, and cell 1's tap is 41 dB above tap 3, so the gain there read -26.3 dB. The second head pair sharpens the turn-on of cell 1 (its share goes as the square of one logistic), so cell 1 stays near 1 mA at VCTRL_MIN at ss_hot while cell 0's share is still falling.
 
 ## Joint optimum with the noise figure
 

@@ -30,4 +30,4 @@ The steering was redrawn to the calculation of doc/notes/law-calculation.md: two
 
 Attempt 8 was kept (VR1a 0.424, VR1b 0.440, VR0 0.460, VR2 0.576 and VR3 0.644 VDD at the pairs, steps 16.3, 22.2 and 19.0 dB). The hold-offs were removed in attempts 7 and 8 because the first cut's hold-offs take up to 40 % of a replica's current near the middle of the law, which the gain cells' own fix removes (doc/notes/cells-weak-sink-ratio.md). A search with the noise demand eased to cell 0 at 12 mA and cell 1 at 3 mA did no better (3.3 to 3.9 dB at its best points).
 
-Every point that meets the noise demand leaves the gain at VCTRL_MIN 2.3 to 2.8 dB below the fitted line, and the middle of the law swings about 2 dB either way around the cell 1 region. Two later changes were made for other rows, and both moved the law. The gain cells' hold-offs became difference-gated (doc/notes/cells-holdoff-share.md), and the attenuator of pairs 2 and 3 went from 0.56 to 0.64 with VR2 at 0.545 and VR3 at 0.664 VDD seen from VCTRL, because with 0.56 the gain at VCTRL_MAX at ss_hot read -26.3 dB (doc/notes/law-calculation.md). With both, the untrimmed law at code 4 reads 2.69, 2.74, 2.74 and 2.57 dB at tt, ss_cold, ss_hot and ff_hot (scratch 17-point deck, schematic, no mismatch), and the straightest code at tt (code 6) reads 2.67 dB. The row stays open with that figure before mismatch, as the joint optimum with the noise row on this structure; with mismatch the `trim` row of the sign-off run reads 2.52 to 2.86 dB after trim at tt, 2.49 to 3.65 dB at ss_cold, 2.27 to 2.98 dB at ss_hot and 2.31 to 2.62 dB at ff_hot over ten samples each, against 2.93, 4.26, 3.07 and 2.73 dB at worst before trim, and the held code made 8 of the 40 samples worse. The analysis and the levers left are in doc/notes/law-calculation.md.
+Every point that meets the noise demand leaves the gain at VCTRL_MIN 2.3 to 2.8 dB below the fitted line, and the middle of the law swings about 2 dB either way around the cell 1 region. Two later changes were made for other rows, and both moved the law. The gain cells' hold-offs became difference-gated (doc/notes/cells-holdoff-share.md), and the attenuator of pairs 2 and 3 went from 0.56 to 0.64 with VR2 at 0.545 and VR3 at 0.664 VDD seen from VCTRL, because with 0.56 the gain at VCTRL_MAX at ss_hot read -26.3 dB (doc/notes/law-calculation.md). With both, the untrimmed law at code 4 read 2.75, 2.74, 2.74 and 2.57 dB at tt, ss_cold, ss_hot and ff_hot (scratch 17-point deck, schematic, no mismatch). VR2 then moved one divider unit up so that the straightest codes sit near the middle of the range, and at tt code 4 reads 2.69 dB and code 6, the straightest, 2.67 dB. The row stays open with that figure before mismatch, as the joint optimum with the noise row on this structure; with mismatch the `trim` row of the sign-off run reads 2.52 to 2.86 dB after trim at tt, 2.49 to 3.65 dB at ss_cold, 2.27 to 2.98 dB at ss_hot and 2.31 to 2.62 dB at ff_hot over ten samples each, against 2.93, 4.26, 3.07 and 2.73 dB at worst before trim, and the held code made 8 of the 40 samples worse. The analysis and the levers left are in doc/notes/law-calculation.md.
