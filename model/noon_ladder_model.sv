@@ -16,6 +16,8 @@ module noon_ladder_model (
   localparam int COMPRESSION_POINTS = 12;
 
   real vdd, noise_front, noise_cells, noise_out;
+  real holdoff0_engage, holdoff0_block, holdoff0_sink_ua, holdoff0_gain;
+  real holdoff1_engage, holdoff1_block, holdoff1_sink_ua, holdoff1_gain;
   real compression_amp[0:COMPRESSION_POINTS-1];
   real compression_re[0:COMPRESSION_POINTS-1];
   real compression_im[0:COMPRESSION_POINTS-1];
@@ -26,6 +28,14 @@ module noon_ladder_model (
     noise_front = value("noise_front");
     noise_cells = value("noise_cells");
     noise_out = value("noise_out");
+    holdoff0_engage = value("holdoff0_engage");
+    holdoff0_block = value("holdoff0_block");
+    holdoff0_sink_ua = value("holdoff0_sink_ua");
+    holdoff0_gain = value("holdoff0_gain");
+    holdoff1_engage = value("holdoff1_engage");
+    holdoff1_block = value("holdoff1_block");
+    holdoff1_sink_ua = value("holdoff1_sink_ua");
+    holdoff1_gain = value("holdoff1_gain");
     for (int j = 0; j < COMPRESSION_POINTS; j++) begin
       compression_amp[j] = value($sformatf("compression_amp%0d", j));
       compression_re[j] = value($sformatf("compression_re%0d", j));
@@ -41,8 +51,18 @@ module noon_ladder_model (
   real b_re, b_im;
 
   noon_steering steering (.vctrl(vctrl / vdd), .code(code), .ib0(ib0), .ib1(ib1), .ib2(ib2), .ib3(ib3));
-  noon_gain_cell #(0) cell0 (.ib(ib0), .gain_re(a0_re), .gain_im(a0_im));
-  noon_gain_cell #(1) cell1 (.ib(ib1), .gain_re(a1_re), .gain_im(a1_im));
+  // hold-offs: a copy of IB3 less a copy of the blocking current and a fixed sink
+  // drives a hold device that takes the cell's own current
+  real hold0, hold1, held0, held1;
+  always @* begin
+    hold0 = holdoff0_gain * (holdoff0_engage * ib3 - holdoff0_block * ib1 - holdoff0_sink_ua);
+    hold1 = holdoff1_gain * (holdoff1_engage * ib3 - holdoff1_block * ib2 - holdoff1_sink_ua);
+    held0 = ib0 - ((hold0 > 0.0) ? hold0 : 0.0);
+    held1 = ib1 - ((hold1 > 0.0) ? hold1 : 0.0);
+  end
+
+  noon_gain_cell #(0) cell0 (.ib(held0), .gain_re(a0_re), .gain_im(a0_im));
+  noon_gain_cell #(1) cell1 (.ib(held1), .gain_re(a1_re), .gain_im(a1_im));
   noon_gain_cell #(2) cell2 (.ib(ib2), .gain_re(a2_re), .gain_im(a2_im));
   noon_gain_cell #(3) cell3 (.ib(ib3), .gain_re(a3_re), .gain_im(a3_im));
   noon_ladder_taps ladder (.tap0_re(t0_re), .tap0_im(t0_im), .tap1_re(t1_re), .tap1_im(t1_im),

@@ -4,9 +4,10 @@ package noon_params;
 
   function automatic bit is_number(input string text);
     bit digits = 0;
+    byte c;
     if (text.len() == 0) return 0;
     for (int i = 0; i < text.len(); i++) begin
-      byte c = text[i];
+      c = text[i];
       if (c >= "0" && c <= "9") digits = 1;
       else if (!(c == "." || c == "-" || c == "+" || c == "e" || c == "E")) return 0;
     end

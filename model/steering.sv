@@ -11,7 +11,7 @@ module noon_steering (
   import noon_params::value;
 
   real full_ua;
-  real head_a_vr, head_b_vr, head_w;
+  real head_a_vr, head_a_w, head_b_vr, head_b_w;
   real boost, boost_vr, boost_w;
   real pair2_vr, pair2_step, pair2_w;
   real pair3_vr, pair3_w;
@@ -20,8 +20,9 @@ module noon_steering (
   initial begin
     full_ua    = value("steering_full_ua");
     head_a_vr  = value("head_a_vr");
+    head_a_w   = value("head_a_w");
     head_b_vr  = value("head_b_vr");
-    head_w     = value("head_w");
+    head_b_w   = value("head_b_w");
     boost      = value("boost");
     boost_vr   = value("boost_vr");
     boost_w    = value("boost_w");
@@ -43,7 +44,7 @@ module noon_steering (
 
   always @* begin
     if (ready && !$isunknown(code)) begin
-      head   = logistic((vctrl - head_a_vr) / head_w) * logistic((vctrl - head_b_vr) / head_w);
+      head   = logistic((vctrl - head_a_vr) / head_a_w) * logistic((vctrl - head_b_vr) / head_b_w);
       second = logistic((vctrl - (pair2_vr + pair2_step * (code - 4.0))) / pair2_w);
       third  = logistic((vctrl - pair3_vr) / pair3_w);
       kick   = boost * (1.0 - logistic((vctrl - boost_vr) / boost_w));
