@@ -28,7 +28,7 @@ LAYOUT_JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean layout draw extract layout-png
+.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law agc clean layout draw extract layout-png
 
 netlist: $(NETLISTS) $(LVS_NETLISTS) $(NETLIST_DIR)/core.spice $(LVS_DIR)/core.spice
 
@@ -76,6 +76,10 @@ trim:
 
 law:
 	tclsh scripts/law_report.tcl
+
+# the tuner's AGC loop around the model at every corner, on the parameter files of make model
+agc:
+	tclsh scripts/agc.tcl
 
 test:
 	tclsh tests/run.tcl

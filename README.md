@@ -93,7 +93,7 @@ The external coil resonates the input capacitance near 600 MHz. The mixer-input 
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists every leaf cell and the core |
-| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law calculation, trim bench parsing, finger merge); the last line reads `N passed, N failed` |
+| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law calculation, trim bench parsing, finger merge, AGC result parsing and the AGC loop on the model's hand-written parameters); the last line reads `N passed, N failed` |
 | `make draw` | draws the ladder, the steering, the gain cells and the core into `build/layout/` |
 | `make extract` | extracts the core and joins the fingers of its transistors (`build/extracted/core_merged.spice`) |
 | `make layout` | draws, extracts and signs off every drawn block with its own configuration (DRC, LVS, extraction, its row) |
@@ -102,6 +102,7 @@ The external coil resonates the input capacitance near 600 MHz. The mixer-input 
 | `make bench-ac CORNER=tt` | one bench at one corner |
 | `make trim GAINS=file` | prints the trim code for a part from three measured gains |
 | `make law` | the gain-law calculation behind the switch points and the trim (doc/notes/law-calculation.md) |
+| `make agc` | closes the tuner's AGC loop around the model with a -30 dBm blocker at every corner and at codes 0 and 7, from the parameter files of `make model`, and prints the settling times (`build/agc/agc_table.md`) |
 | `make check` | the tests, then `signoff run` on `signoff/noon_ladder.toml`, then the pending list |
 
 The test command of the project is `make test`. CI (`.ci/run`) runs it, then draws and extracts, then `signoff run` on every configuration in `signoff/`.
@@ -125,6 +126,35 @@ The planted faults are a termination drawn with two legs instead of eight (caugh
 
 Tools needed: ngspice, xschem, Magic, netgen, KLayout, signoff, tclsh 8.6 with tcltest, GNU make, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
 
+## AGC loop
+
+The tuner holds the level at the mixer input with a detector and an integrator that sets VCTRL, as in "A Digital Terrestrial Television 1-segment Tuner for Mobile Appliances" (sections 2 and 4). `model/agc_loop.sv` closes that loop around the real-number model in Icarus Verilog. A -30 dBm blocker and a -80 dBm wanted signal reach RFIN. A logarithmic detector reads the level of OUTP - OUTN through one pole, and the integrator moves VCTRL in proportion to the level above the target. The integrator runs from VDD and stays between 0 V and VDD, and it drives the VCTRL pin through 1 kohm. It starts at 0 V, as after power-up, so it must climb to 0.40 VDD before the gain moves. The blocker takes the model's large-signal gain and the wanted signal its small-signal gain. The mixer is not modelled, so the detector reads its input. Levels are in dBm into 50 ohm at RFIN and at the mixer input, so the model's voltage gain adds to the level at RFIN.
+
+| Constant | Value | Source |
+|---|---|---|
+| Blocker at RFIN | -30 dBm | the article, section 1.2 |
+| Wanted signal at RFIN | -80 dBm | inside the -96 to -20 dBm of the article's section 1.4 |
+| Target level at the mixer input | -47 dBm | derived: the largest wanted signal (-20 dBm, section 1.4) at the specification's lowest gain (-27 dB) |
+| Detector time constant | 2 us | derived: attenuates the 1 MHz line of a detector behind the mixer at the 500 kHz IF (section 1.1) 12.6 times |
+| Integrator rate | 1412 V/s per dB | derived: a loop time constant of 10 us, five detector time constants, at the nominal law of 51 dB over 0.40 VDD at 1.8 V |
+| VCTRL drive | 1 kohm, 0.5 pF at the pin, 260 kohm to 0.62 VDD | the benches' control source, and the steering's control attenuator behind the pin |
+
+A run takes 15000 steps of 20 ns. It has settled when the level at the mixer input stays within 1 dB of the target over the last 100 us, and its settling time is the end of the last step outside that band. Each run prints one line, for example:
+
+```
+agc corner=tt code=0 settled=1 settling_us=38.34 final_vctrl_v=1.2061 final_gain_db=-16.08 output_dbm=-47.00
+```
+
+A run that does not settle prints `settled=0 settling_us=none` and stops with a FATAL message. `scripts/agc.tcl` compiles the loop once, runs every corner at codes 0 and 7, and writes the table below into `build/agc/agc_table.md` (generated). It fails on a missing parameter file (with "run make model first"), a loop that does not settle, an output line that does not parse, or a failed run. `-params FOLDER` reads the corners from another folder, and `-file PARAMS` runs the two codes on one parameter file.
+
+The four corners wait for the parameter files of `make model`. The other rows come from the model with the hand-written parameter set of its testbench (`tclsh scripts/agc.tcl -file tests/cases/model_params.txt`, this revision), which is not a corner.
+
+| Parameters | Code | Settling time (us) | Final VCTRL (V) | Final gain (dB) | Output level (dBm) |
+|---|---|---|---|---|---|
+| tt, ss_cold, ss_hot, ff_hot | 0, 7 | from `make agc` after `make model` | | | |
+| tests/cases/model_params.txt | 0 | 38.34 | 1.2061 | -16.08 | -47.00 |
+| tests/cases/model_params.txt | 7 | 38.94 | 1.2346 | -16.08 | -47.00 |
+
 ## Not built yet
 
-The real-number SystemVerilog model and its agreement row, `make agc`, `make datasheet` and the planted fault that moves a figure of the model are not built yet. Each stands in `signoff/pending`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
+The real-number SystemVerilog model and its agreement row, `make datasheet` and the planted fault that moves a figure of the model are not built yet, and `make agc` has not run at the four corners. Each stands in `signoff/pending`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
