@@ -18,6 +18,12 @@ let s11_worst = -1e3
 let driven = 0
 let open = 0
 
+* S11 over the band at code 4, a block for each VCTRL step, for the datasheet
+echo "# s11_db at code 4, VCTRL in % of VDD in each block's name" > s11_sweep.txt
+set appendwrite
+set wr_singlescale
+set wr_vecnames
+
 * codes 0, 4 and 7 over VCTRL; a trimmed part may hold any of them
 foreach trim_code 0 4 7
   alterparam code = $trim_code
@@ -32,6 +38,10 @@ foreach trim_code 0 4 7
     let gain_770 = gain[30]
     echo "gain_770_code{$trim_code}_v{$step} = $&gain_770"
     let s11_worst = max(s11_worst, s11_step)
+    if $trim_code = 4
+      let s11_v{$step} = s11
+      wrdata s11_sweep.txt s11_v{$step}
+    end
     if $step = 40
       let gain_max_470 = min(gain_max_470, gain_470)
       let gain_max_770 = min(gain_max_770, gain_770)

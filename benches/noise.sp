@@ -35,5 +35,18 @@ foreach trim_code 0 4 7
   end
   destroy all
 end
+
+* output noise density and source gain over the band at code 4, for the datasheet
+alterparam code = 4
+reset
+ac lin 31 470e6 770e6
+let sweep_gain = abs((v(outp) - v(outn)) / v(source))
+set gain_plot = $curplot
+noise v(outp,outn) vsource lin 31 470e6 770e6 1
+setplot noise1
+let sweep_noise = onoise_spectrum^2
+set wr_singlescale
+set wr_vecnames
+wrdata noise_sweep.txt sweep_noise {$gain_plot}.sweep_gain
 .endc
 .end
