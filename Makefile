@@ -28,7 +28,7 @@ LAYOUT_JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean layout draw extract layout-png
+.PHONY: netlist corner bench $(BENCHES:%=bench-%) trim test check signoff law clean layout draw extract layout-png datasheet
 
 netlist: $(NETLISTS) $(LVS_NETLISTS) $(NETLIST_DIR)/core.spice $(LVS_DIR)/core.spice
 
@@ -123,6 +123,11 @@ layout-png: $(DRAWN:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ 1200
+
+# doc/datasheet.md and doc/plots/ are generated, never edited: they are read from the last
+# signoff run of $(CONFIG), which this target does not start, and from build/agc/agc_table.md
+datasheet: layout-png
+	tclsh scripts/datasheet.tcl -config $(CONFIG) -signoff build/signoff/$(basename $(notdir $(CONFIG)))
 
 clean:
 	rm -rf build

@@ -114,8 +114,8 @@ proc law::control_points {} {
     return $points
 }
 
-# largest deviation from the least-squares line through (x, y)
-proc law::line_error {xs ys} {
+# least-squares line through (x, y), as {offset slope}
+proc law::line_fit {xs ys} {
     set n [llength $xs]
     if {$n < 3 || [llength $ys] != $n} { error "line fit needs at least 3 pairs, got $n and [llength $ys]" }
     foreach value [concat $xs $ys] {
@@ -130,6 +130,12 @@ proc law::line_error {xs ys} {
     }
     set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
     set offset [expr {($sy - $slope * $sx) / $n}]
+    return [list $offset $slope]
+}
+
+# largest deviation from the least-squares line through (x, y)
+proc law::line_error {xs ys} {
+    lassign [line_fit $xs $ys] offset slope
     set worst 0.0
     foreach x $xs y $ys {
         set deviation [expr {abs($y - ($offset + $slope * $x))}]

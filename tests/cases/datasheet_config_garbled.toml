@@ -1,0 +1,3 @@
+[[spec]]
+name = "gain"
+figure = ac.gain_db

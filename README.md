@@ -93,7 +93,7 @@ The external coil resonates the input capacitance near 600 MHz. The mixer-input 
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists every leaf cell and the core |
-| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law calculation, trim bench parsing, finger merge); the last line reads `N passed, N failed` |
+| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law calculation, trim bench parsing, finger merge, datasheet inputs); the last line reads `N passed, N failed` |
 | `make draw` | draws the ladder, the steering, the gain cells and the core into `build/layout/` |
 | `make extract` | extracts the core and joins the fingers of its transistors (`build/extracted/core_merged.spice`) |
 | `make layout` | draws, extracts and signs off every drawn block with its own configuration (DRC, LVS, extraction, its row) |
@@ -103,8 +103,9 @@ The external coil resonates the input capacitance near 600 MHz. The mixer-input 
 | `make trim GAINS=file` | prints the trim code for a part from three measured gains |
 | `make law` | the gain-law calculation behind the switch points and the trim (doc/notes/law-calculation.md) |
 | `make check` | the tests, then `signoff run` on `signoff/noon_ladder.toml`, then the pending list |
+| `make datasheet` | writes [doc/datasheet.md](doc/datasheet.md) and its plots in `doc/plots/` (generated files) from the last `signoff run` of `signoff/noon_ladder.toml`, `signoff/pending` and the AGC table of `make agc`, with gnuplot; it starts no simulation, and fails on a missing or unreadable input |
 
-The test command of the project is `make test`. CI (`.ci/run`) runs it, then draws and extracts, then `signoff run` on every configuration in `signoff/`.
+The test command of the project is `make test`. CI (`.ci/run`) runs it, then draws and extracts, then `signoff run` on every configuration in `signoff/`, then `make agc datasheet` on that run.
 
 A gains file for `make trim` holds the code that the part was measured at and three gains, VCTRL as a fraction of VDD and the gain in dB:
 
@@ -123,8 +124,8 @@ The project is signed off by `signoff`, a command that this project needs on the
 
 The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`) and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`.
 
-Tools needed: ngspice, xschem, Magic, netgen, KLayout, signoff, tclsh 8.6 with tcltest, GNU make, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
+Tools needed: ngspice, xschem, Magic, netgen, KLayout, signoff, tclsh 8.6 with tcltest and tcllib, GNU make, gnuplot, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
 
 ## Not built yet
 
-The real-number SystemVerilog model and its agreement row, `make agc`, `make datasheet` and the planted fault that moves a figure of the model are not built yet. Each stands in `signoff/pending`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
+The real-number SystemVerilog model and its agreement row, `make agc` and the planted fault that moves a figure of the model are not built yet. Each stands in `signoff/pending`. `make datasheet` is in place, but `doc/datasheet.md` has not been generated yet, because it needs the gain files of the model bench, the table of `make agc` and a sign-off run in which the `ac` and `noise` benches write their S11 and noise sweeps (`s11_sweep.txt`, `noise_sweep.txt`). The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.

@@ -1,0 +1,3 @@
+AGC settling of the model
+
+no table yet
