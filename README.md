@@ -93,7 +93,7 @@ The external coil resonates the input capacitance near 600 MHz. The mixer-input 
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists every leaf cell and the core |
-| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law calculation, trim bench parsing, finger merge, AGC result parsing and the AGC loop on the model's hand-written parameters); the last line reads `N passed, N failed` |
+| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law calculation, trim bench parsing, finger merge, model fits, the model's Icarus testbench, AGC result parsing and the AGC loop on the model's hand-written parameters, datasheet inputs); the last line reads `N passed, N failed` |
 | `make draw` | draws the ladder, the steering, the gain cells and the core into `build/layout/` |
 | `make extract` | extracts the core and joins the fingers of its transistors (`build/extracted/core_merged.spice`) |
 | `make layout` | draws, extracts and signs off every drawn block with its own configuration (DRC, LVS, extraction, its row) |
@@ -104,8 +104,9 @@ The external coil resonates the input capacitance near 600 MHz. The mixer-input 
 | `make law` | the gain-law calculation behind the switch points and the trim (doc/notes/law-calculation.md) |
 | `make agc` | closes the tuner's AGC loop around the model with a -30 dBm blocker at every corner and at codes 0 and 7, from the parameter files of `make model`, and prints the settling times (`build/agc/agc_table.md`) |
 | `make check` | the tests, then `signoff run` on `signoff/noon_ladder.toml`, then the pending list |
+| `make datasheet` | writes [doc/datasheet.md](doc/datasheet.md) and its plots in `doc/plots/` (generated files) from the last `signoff run` of `signoff/noon_ladder.toml`, `signoff/pending` and the AGC table of `make agc`, with gnuplot; it starts no simulation, and fails on a missing or unreadable input |
 
-The test command of the project is `make test`. CI (`.ci/run`) runs it, then draws and extracts, then `signoff run` on every configuration in `signoff/`.
+The test command of the project is `make test`. CI (`.ci/run`) runs it, then draws and extracts, then `signoff run` on every configuration in `signoff/`, then `make agc datasheet` on that run.
 
 A gains file for `make trim` holds the code that the part was measured at and three gains, VCTRL as a fraction of VDD and the gain in dB:
 
@@ -124,7 +125,7 @@ The project is signed off by `signoff`, a command that this project needs on the
 
 The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`) and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`.
 
-Tools needed: ngspice, xschem, Magic, netgen, KLayout, signoff, tclsh 8.6 with tcltest, GNU make, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
+Tools needed: ngspice, xschem, Magic, netgen, KLayout, signoff, tclsh 8.6 with tcltest and tcllib, GNU make, gnuplot, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
 
 ## AGC loop
 
@@ -157,4 +158,4 @@ The four corners wait for the parameter files of `make model`. The other rows co
 
 ## Not built yet
 
-The real-number SystemVerilog model and its agreement row, `make datasheet` and the planted fault that moves a figure of the model are not built yet, and `make agc` has not run at the four corners. Each stands in `signoff/pending`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
+The model bench, `make agc` at the four corners and the datasheet are being completed; see `signoff/pending`.
