@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 LVS_NETLISTS := $(patsubst xschem/%.sch,$(LVS_DIR)/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-BENCHES := ac noise p1db function trim stability steering steering_step gain_cells
+BENCHES := ac noise p1db function trim model stability steering steering_step gain_cells
 
 # CORNER=tt, or a process with TEMP: ss with -30 is ss_cold, ss with 85 is ss_hot, ff is ff_hot
 CORNER_NAME := $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNER),\
@@ -77,9 +77,26 @@ trim:
 law:
 	tclsh scripts/law_report.tcl
 
-# the tuner's AGC loop around the model at every corner, on the parameter files of make model
+# the model bench at the four corners side by side, each in its own run folder; the
+# parameter files go to build/model/CORNER/params.txt
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+model: netlist
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/run_$$corner -j 1 > build/model/$$corner.log 2>&1 & \
+	done; wait
+	@failed=""; for corner in $(MODEL_CORNERS); do \
+	  grep '^row model_agreement' build/model/$$corner.log || failed="$$failed $$corner"; \
+	  mkdir -p build/model/$$corner; \
+	  cp build/model/run_$$corner/spec/model/$$corner/params.txt build/model/$$corner/params.txt || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "model bench failed at:$$failed (see build/model/CORNER.log)"; exit 1; fi
+
+# the tuner's AGC loop around the model at every corner; the parameter files come from
+# the last signoff run unless MODEL_DIR=build/model names those of make model
+MODEL_DIR ?= build/signoff/$(basename $(notdir $(CONFIG)))/spec/model
 agc:
-	tclsh scripts/agc.tcl
+	tclsh scripts/agc.tcl -params $(MODEL_DIR)
 
 test:
 	tclsh tests/run.tcl

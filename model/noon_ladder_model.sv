@@ -16,8 +16,8 @@ module noon_ladder_model (
   localparam int COMPRESSION_POINTS = 12;
 
   real vdd, noise_front, noise_cells, noise_out;
-  real holdoff0_engage, holdoff0_block, holdoff0_sink_ua, holdoff0_gain;
-  real holdoff1_engage, holdoff1_block, holdoff1_sink_ua, holdoff1_gain;
+  real holdoff0_engage, holdoff0_block, holdoff0_sink_ua, holdoff0_knee_ua, holdoff0_gain;
+  real holdoff1_engage, holdoff1_block, holdoff1_sink_ua, holdoff1_knee_ua, holdoff1_gain;
   real compression_amp[0:COMPRESSION_POINTS-1];
   real compression_re[0:COMPRESSION_POINTS-1];
   real compression_im[0:COMPRESSION_POINTS-1];
@@ -31,10 +31,12 @@ module noon_ladder_model (
     holdoff0_engage = value("holdoff0_engage");
     holdoff0_block = value("holdoff0_block");
     holdoff0_sink_ua = value("holdoff0_sink_ua");
+    holdoff0_knee_ua = value("holdoff0_knee_ua");
     holdoff0_gain = value("holdoff0_gain");
     holdoff1_engage = value("holdoff1_engage");
     holdoff1_block = value("holdoff1_block");
     holdoff1_sink_ua = value("holdoff1_sink_ua");
+    holdoff1_knee_ua = value("holdoff1_knee_ua");
     holdoff1_gain = value("holdoff1_gain");
     for (int j = 0; j < COMPRESSION_POINTS; j++) begin
       compression_amp[j] = value($sformatf("compression_amp%0d", j));
@@ -52,13 +54,16 @@ module noon_ladder_model (
 
   noon_steering steering (.vctrl(vctrl / vdd), .code(code), .ib0(ib0), .ib1(ib1), .ib2(ib2), .ib3(ib3));
   // hold-offs: a copy of IB3 less a copy of the blocking current and a fixed sink
-  // drives a hold device that takes the cell's own current
-  real hold0, hold1, held0, held1;
+  // drives a hold device that takes the cell's own current, with a soft knee
+  function automatic real softplus(input real net, input real knee);
+    if (net / knee > 30.0) return net;
+    return knee * $ln(1.0 + $exp(net / knee));
+  endfunction
+
+  real held0, held1;
   always @* begin
-    hold0 = holdoff0_gain * (holdoff0_engage * ib3 - holdoff0_block * ib1 - holdoff0_sink_ua);
-    hold1 = holdoff1_gain * (holdoff1_engage * ib3 - holdoff1_block * ib2 - holdoff1_sink_ua);
-    held0 = ib0 - ((hold0 > 0.0) ? hold0 : 0.0);
-    held1 = ib1 - ((hold1 > 0.0) ? hold1 : 0.0);
+    held0 = ib0 - holdoff0_gain * softplus(holdoff0_engage * ib3 - holdoff0_block * ib1 - holdoff0_sink_ua, holdoff0_knee_ua);
+    held1 = ib1 - holdoff1_gain * softplus(holdoff1_engage * ib3 - holdoff1_block * ib2 - holdoff1_sink_ua, holdoff1_knee_ua);
   end
 
   noon_gain_cell #(0) cell0 (.ib(held0), .gain_re(a0_re), .gain_im(a0_im));

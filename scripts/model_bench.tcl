@@ -14,7 +14,7 @@ namespace eval model_bench {
     variable full_ua 100.0
     variable cell_currents {0.5 2 5 12 25 50 80 110}
     variable partners {1 0 1 2}
-    variable compression_amplitudes {0.01 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2}
+    variable compression_amplitudes {0.1 0.2 0.3 0.4 0.5 0.6 0.65 0.7 0.75 0.8 0.9 1.0}
     variable law_steps {40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80}
     variable codes {0 4 7}
     variable noise_fit_percent 45
@@ -192,7 +192,7 @@ set num_threads=1
     }
     # hold-offs: 1 uA in the held cell while the tail moves between the engaging cell 3
     # and the blocking cell
-    foreach {cell blocking amounts} {0 1 {60 70 75 80 84 88 92 96} 1 2 {2 4 6 7 8 9 10 12 16}} {
+    foreach {cell blocking amounts} {0 1 {50 60 65 70 72 74 76 78 80 85 90} 1 2 {1 2 3 4 5 6 7 8 10 12 16}} {
         foreach index {0 1 2 3} {
             append text "alterparam drive$index = [expr {$index == $cell ? 1 : 0}]\n"
         }
@@ -374,6 +374,10 @@ proc model_bench::fit_steering {rows parameters} {
     }
     set full [mean $totals]
     set floor [expr {0.05 * $full}]
+
+    # pairs 2 and 3 are fitted on the side where the earlier cell's current runs out,
+    # which sets the gain through the earlier, larger tap and the hold-off of cell 1
+    set tail {0.3 0.995}
     set vr2 {}
     set widths2 {}
     foreach code {0 1 2 3 4 5 6 7} {
@@ -387,7 +391,7 @@ proc model_bench::fit_steering {rows parameters} {
             lappend xs $x
             lappend second [expr {($i2 + $i3) / ($i1 + $i2 + $i3)}]
         }
-        lassign [model_fit::pair $xs $second] vr width
+        lassign [model_fit::pair $xs $second {*}$tail] vr width
         lappend vr2 $vr
         lappend widths2 $width
     }
@@ -405,7 +409,7 @@ proc model_bench::fit_steering {rows parameters} {
         lappend xs $x
         lappend third [expr {$i3 / ($i2 + $i3)}]
     }
-    lassign [model_fit::pair $xs $third] vr width
+    lassign [model_fit::pair $xs $third {*}$tail] vr width
     dict set parameters pair3_vr $vr
     dict set parameters pair3_w $width
     dict set parameters steering_full_ua $full
@@ -489,12 +493,12 @@ proc model_bench::fit_cells {rows parameters} {
 }
 
 # the current left in a cell whose gain is the given magnitude, by bisection on the
-# fitted cell, then the hold-off's sink from the points where it takes 5 to 95 % of
-# the cell's 1 uA: engage IB3 - block IBx - sink = taken / gain there
+# fitted cell; the share of the cell's 1 uA that the hold-off takes at each point of the
+# sweep then gives its sink and the softness of its knee by least squares on a grid
 proc model_bench::fit_holdoffs {rows parameters} {
     variable full_ua
-    foreach {cell blocking} {0 1 1 2} {
-        set sinks {}
+    foreach cell {0 1} {
+        set points {}
         foreach row $rows {
             lassign $row index amount re im
             if {$index != $cell} { continue }
@@ -505,16 +509,39 @@ proc model_bench::fit_holdoffs {rows parameters} {
                 set middle [expr {0.5 * ($low + $high)}]
                 if {[magnitude {*}[cell_gain $parameters $cell $middle]] < $target} { set low $middle } else { set high $middle }
             }
-            set taken [expr {1.0 - 0.5 * ($low + $high)}]
-            if {$taken < 0.05 || $taken > 0.95} { continue }
-            set engaging [expr {$full_ua - $amount}]
-            lappend sinks [expr {[dict get $parameters holdoff${cell}_engage] * $engaging \
-                - [dict get $parameters holdoff${cell}_block] * $amount - $taken / [dict get $parameters holdoff${cell}_gain]}]
+            lappend points [list $amount [expr {1.0 - 0.5 * ($low + $high)}]]
         }
-        if {[llength $sinks] == 0} { model_fit::fail "model bench: the hold-off of cell $cell never takes part of its current" }
-        dict set parameters holdoff${cell}_sink_ua [mean $sinks]
+        set takens [lmap point $points {lindex $point 1}]
+        if {[tcl::mathfunc::max {*}$takens] < 0.5 || [tcl::mathfunc::min {*}$takens] > 0.5} {
+            model_fit::fail "model bench: the hold-off of cell $cell does not cross half its current in the sweep"
+        }
+        set engage [dict get $parameters holdoff${cell}_engage]
+        set block [dict get $parameters holdoff${cell}_block]
+        set gain [dict get $parameters holdoff${cell}_gain]
+        set best {}
+        foreach knee {0.1 0.2 0.3 0.5 0.7 1.0 1.5 2.0 3.0} {
+            for {set i 0} {$i <= 400} {incr i} {
+                set sink [expr {0.05 * $i}]
+                set error 0.0
+                foreach point $points {
+                    lassign $point amount taken
+                    set net [expr {$engage * ($full_ua - $amount) - $block * $amount - $sink}]
+                    set hold [expr {$gain * [softplus $net $knee]}]
+                    set error [expr {$error + pow(min(1.0, $hold) - $taken, 2)}]
+                }
+                if {$best eq "" || $error < [lindex $best 0]} { set best [list $error $sink $knee] }
+            }
+        }
+        dict set parameters holdoff${cell}_sink_ua [lindex $best 1]
+        dict set parameters holdoff${cell}_knee_ua [lindex $best 2]
     }
     return $parameters
+}
+
+proc model_bench::softplus {net knee} {
+    set x [expr {$net / $knee}]
+    if {$x > 30.0} { return $net }
+    return [expr {$knee * log(1.0 + exp($x))}]
 }
 
 # noise: the shares of F - 1 at the fit point split into the front (referred to the
@@ -548,6 +575,28 @@ proc model_bench::fit_noise {text folder parameters steering} {
     dict set parameters noise_cells [expr {$cells * $source / ($buffer2 * $sum)}]
     dict set parameters noise_out [expr {$output * $source}]
     return $parameters
+}
+
+# the largest difference between the model and the transistors over 17 steps at
+# each code, each point's difference, and the code-4 table of both gains
+proc model_bench::compare {transistor model code_count} {
+    set worst 0.0
+    set errors {}
+    set table ""
+    set count 0
+    foreach row $transistor {
+        lassign $row code percent gain
+        set key [format %.3f [expr {$percent / 100.0}]]
+        if {![dict exists $model $code $key]} { model_fit::fail "model bench: the model has no gain at code $code, $key VDD" }
+        set model_gain [dict get $model $code $key]
+        set error [expr {abs($model_gain - $gain)}]
+        lappend errors "gain_error_code${code}_v[string map {. p} $percent]" $error
+        if {$error > $worst} { set worst $error }
+        if {$code == 4} { append table [format "%s %.3f %.3f\n" $key $gain $model_gain] }
+        incr count
+    }
+    if {$count != 17 * $code_count} { model_fit::fail "model bench: $count transistor gains, expected [expr {17 * $code_count}]" }
+    return [list $worst $errors $table]
 }
 
 proc model_bench::write_parameters {path parameters} {
@@ -627,21 +676,9 @@ proc model_bench::main {} {
         lassign $row code fraction gain
         dict set model $code [format %.3f $fraction] $gain
     }
-    set worst 0.0
-    set table "# vctrl_fraction transistor_gain_db model_gain_db, code 4, 770 MHz ($::env(SIGNOFF_CORNER), schematic and model)\n"
-    set count 0
-    foreach row [records $lna lna_gain 3] {
-        lassign $row code percent gain
-        set key [format %.3f [expr {$percent / 100.0}]]
-        if {![dict exists $model $code $key]} { model_fit::fail "model bench: the model has no gain at code $code, $key VDD" }
-        set model_gain [dict get $model $code $key]
-        set error [expr {abs($model_gain - $gain)}]
-        puts [format "gain_error_code%s_v%s = %.3f" $code [string map {. p} $percent] $error]
-        if {$error > $worst} { set worst $error }
-        if {$code == 4} { append table [format "%s %.3f %.3f\n" $key $gain $model_gain] }
-        incr count
-    }
-    if {$count != 17 * [llength $codes]} { model_fit::fail "model bench: $count transistor gains, expected [expr {17 * [llength $codes]}]" }
+    lassign [compare [records $lna lna_gain 3] $model [llength $codes]] worst errors table
+    foreach {name error} $errors { puts [format "%s = %.3f" $name $error] }
+    set table "# vctrl_fraction transistor_gain_db model_gain_db, code 4, 770 MHz ($::env(SIGNOFF_CORNER), schematic and model)\n$table"
     write_file [file join $folder model_gain.txt] $table
 
     # noise figure at VCTRL_MIN and P1dB at VCTRL_MAX, model beside transistors

@@ -43,13 +43,14 @@ proc model_fit::logit {share} {
 }
 
 # switch point and width of s = logistic((x - vr) / w), from the points with
-# 0.01 < s < 0.99, where a pair's share is well above the mirrors' leakage
-proc model_fit::pair {xs shares} {
+# low < s < high: by default 0.01 to 0.99, where a pair's share is well above the
+# mirrors' leakage
+proc model_fit::pair {xs shares {low 0.01} {high 0.99}} {
     check_numbers [concat $xs $shares] "pair fit"
     set fx {}
     set fy {}
     foreach x $xs share $shares {
-        if {$share > 0.01 && $share < 0.99} {
+        if {$share > $low && $share < $high} {
             lappend fx $x
             lappend fy [logit $share]
         }
