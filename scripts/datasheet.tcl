@@ -422,6 +422,18 @@ proc datasheet::printed {path name} {
     return [number $value $path]
 }
 
+# the model bench's own comparison at each corner, as its command printed it
+proc datasheet::model_figures {signoff corners} {
+    set figures [dict create]
+    foreach corner $corners {
+        set log [file join [run_folder $signoff model $corner] command.log]
+        foreach name {gain_error_db model_nf_db transistor_nf_db model_p1db_dbm transistor_p1db_dbm} {
+            dict set figures $corner $name [printed $log $name]
+        }
+    }
+    return $figures
+}
+
 # noise_sweep.txt: {frequency noise_density source_gain} over the band
 proc datasheet::read_noise_sweep {path} {
     variable sweep_points
@@ -654,7 +666,7 @@ proc datasheet::relative {from to} {
     return [file join {*}[lrepeat [llength $from] ..] {*}$to]
 }
 
-proc datasheet::document {options config results unmet pending run agc images} {
+proc datasheet::document {options config results unmet pending run agc images model} {
     variable source_words
     lassign $run date verdict
     set corners [entries $config corner]
@@ -745,6 +757,21 @@ proc datasheet::document {options config results unmet pending run agc images} {
         append text \n
     }
 
+    append text "## Model against transistors\n\n"
+    append text "The `model` bench fits the real-number model's parameters to block runs at each corner (the steering against VCTRL at every code, each cell's gain against its current, the ladder's taps, the buffer, the hold-offs and cell 0's gain against its T0 swing) and runs the model in Icarus beside the whole LNA's schematics. "
+    append text "The gain difference is the largest over 17 VCTRL steps at codes 0, 4 and 7 at 770 MHz, and is the row `model_agreement`. "
+    append text "The model's noise figure takes its noise contributions from a run at 0.45 VDD and is compared at VCTRL_MIN, code 4. Its input P1dB at VCTRL_MAX comes from cell 0 turning on under the swing at T0, beside the `p1db` procedure on the schematics. "
+    append text "The noise figure and P1dB are printed for comparison and gate nothing.\n\n"
+    append text "| Corner | Gain difference (dB) | Noise figure, model (dB) | Noise figure, transistors (dB) | P1dB, model (dBm) | P1dB, transistors (dBm) |\n|---|---|---|---|---|---|\n"
+    foreach name $names {
+        set line "| $name |"
+        foreach figure {gain_error_db model_nf_db transistor_nf_db model_p1db_dbm transistor_p1db_dbm} {
+            append line " [figure [dict get $model $name $figure]] |"
+        }
+        append text "$line\n"
+    }
+    append text "\nA transistor P1dB of 5 dBm means that the gain had not moved by 1 dB at +5 dBm, the top of the sweep.\n\n"
+
     append text "## Characteristics\n\n"
     append text "The plots are from the same sign-off run of $date, at every corner.\n\n"
     append text "### Gain against VCTRL\n\n"
@@ -798,7 +825,7 @@ proc datasheet::build {options} {
     dict for {name image} $images {
         dict set placed $name [file join $plots [dict get {gain gain_vctrl.png law law_error.png noise noise_figure.png s11 s11.png} $name]]
     }
-    set text [document $options $config $results $unmet $pending $run $agc $placed]
+    set text [document $options $config $results $unmet $pending $run $agc $placed [model_figures $signoff $corners]]
     file mkdir $plots
     dict for {name image} $images {
         file copy -force $image [dict get $placed $name]

@@ -1,5 +1,7 @@
 # fits of the real-number model's block equations to block simulations
 
+source [file join [file dirname [file normalize [info script]]] law.tcl]
+
 namespace eval model_fit {}
 
 proc model_fit::fail {message} {
@@ -14,22 +16,13 @@ proc model_fit::check_numbers {values what} {
     }
 }
 
-# least-squares line y = offset + slope x
+# least-squares line y = offset + slope x, the law calculation's own fit
 proc model_fit::line {xs ys} {
-    set n [llength $xs]
-    if {$n < 2 || [llength $ys] != $n} { fail "a line needs two or more pairs, got $n and [llength $ys]" }
     check_numbers [concat $xs $ys] "line fit"
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
-    set denominator [expr {$n * $sxx - $sx * $sx}]
-    if {$denominator == 0.0} { fail "line fit over one x value" }
-    set slope [expr {($n * $sxy - $sx * $sy) / $denominator}]
-    return [list [expr {($sy - $slope * $sx) / $n}] $slope]
+    if {[catch {law::line_fit $xs $ys} result]} { fail $result }
+    lassign $result offset slope
+    if {![string is double -strict $slope] || [string match -nocase *n* $slope]} { fail "line fit over one x value" }
+    return $result
 }
 
 proc model_fit::logistic {x} {

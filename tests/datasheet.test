@@ -305,8 +305,19 @@ test datasheet-build {the datasheet and its plots are written} -body {
         [regexp {\| Gain-law deviation from its straight dB line after trim \| `trim`, 2 samples \| schematic \| at most 2 dB \| 2.54 \| 3.15 \| missed \|} $text] \
         [regexp {\| `noise_figure` \| at most 6 dB \| 6.45 dB at ss_hot \|} $text] \
         [regexp {\| -30 \| -60 \| -5.0 \| 35 \|} $text] \
-        [regexp {!\[layout of the core\]\(\.\./\.\./\.\./\.\./doc/layout_core.png\)} $text] $marked
-} -result {1 1 1 1 1 4}
+        [regexp {!\[layout of the core\]\(\.\./\.\./\.\./\.\./doc/layout_core.png\)} $text] $marked \
+        [regexp {\| ss_hot \| 0.917 \| 6.40 \| 6.33 \| 5.11 \| 4.89 \|} $text]
+} -result {1 1 1 1 1 4 1}
+test datasheet-build-no-model-figure {a model bench that printed no noise figure fails} -body {
+    lassign [build_case no_model_figure] folder options
+    set log [file join $folder run spec model tt command.log]
+    set text [regsub -line {^model_nf_db = .*$} [read_all $log] {}]
+    set channel [open $log w]
+    puts -nonewline $channel $text
+    close $channel
+    catch {datasheet::build $options} message
+    list [file exists [file join $folder doc datasheet.md]] [string match "*prints no model_nf_db" $message]
+} -result {0 1}
 test datasheet-build-no-agc {no AGC table, no datasheet} -body {
     lassign [build_case no_agc] folder options
     catch {datasheet::build [dict replace $options -agc [case datasheet_agc_missing.md]]} message

@@ -21,7 +21,7 @@ The ladder, the gain cells and the steering are drawn in Magic and placed as one
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this revision on 2026-12-20 (`signoff run` on every configuration in `signoff/`, 11 minutes on 8 cores) at the four corners of the specification. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
+The figures below come from `signoff run signoff/noon_ladder.toml` of 2026-12-20 09:15 UTC on this revision (17 minutes on 8 cores, the run from which [the datasheet](doc/datasheet.md) is generated) at the four corners of the specification. The figures of the earlier rows did not change from the previous revision's clean-clone run of `.ci/run`. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures below come from one run of `.ci/run` on a clean clone of this revisi
 | Input P1dB at VCTRL_MAX, 770 MHz (`p1db`) | at least -10 dBm | 4.9 | above 5 | 4.4 | 3.1 | met, schematic |
 | Supply current, any VCTRL step (`function`) | at most 22 mA | 21.6 | | | | met, schematic |
 | Gain span in a transient (`function`) | at least 40 dB | 53.9 | 53.9 | 48.1 | 51.8 | met, schematic |
-| Model against transistors (`model`) | at most 1 dB | | | | | open, no model yet |
+| Model against transistors, 17 VCTRL steps at codes 0, 4 and 7 (`model`) | at most 1 dB | 0.76 | 0.80 | 0.92 | 0.78 | met, model beside the schematics |
 
 `p1db` steps the input from -25 to +5 dBm. Above 5 means that the gain had not moved by 1 dB at +5 dBm, and the bench prints 5 as its figure.
 
@@ -57,6 +57,7 @@ The project's own rows, from the same run:
 | Cell current over 150 IBk at one step per cell (`gain_cells`) | 0.9 to 1.1 | 1.00 to 1.00 | 1.01 to 1.03 | 1.02 to 1.04 | 1.00 to 1.03 |
 | Least input-device margin above saturation (`gain_cells`) | at least 0.1 V | 0.21 | 0.18 | 0.22 | 0.23 |
 | Largest hold-off share of IBk (`gain_cells`, and ten samples at tt) | at most 0.05 | below 1e-5 | below 1e-8 | 0.0033 | 0.0002 |
+| Spread of the model's gains of cells 1 to 3 at the full tail (`model`) | at most 1 dB | 0.08 | 0.09 | 0.09 | 0.05 |
 
 The drawn blocks pass their own configurations in the same run: `signoff/ladder.toml`, `signoff/steering.toml`, `signoff/gain_cells.toml` and `signoff/core.toml` each end in SIGNOFF PASS, with no DRC error, an LVS match and their own row met on the extracted block. The extracted capacitance from T0 to OUT in the gain cells is 1.02 fF, of which 0.97 fF lies inside the power-on switch (layout/README.md). The crossed corners (slow and cold with low passives, fast and hot at 1.62 V and the others) were run once outside CI (doc/notes/crossed-corners.md), and two misses stand in `signoff/pending`. So does the slow recovery of cell 0 when VCTRL falls from VDD to VSS (about 6 dB short of its gain at the end of a 1 us hold), which the `function` bench does not step through (doc/notes/cells-holdoff-recovery.md).
 
@@ -102,7 +103,8 @@ The external coil resonates the input capacitance near 600 MHz. The mixer-input 
 | `make bench-ac CORNER=tt` | one bench at one corner |
 | `make trim GAINS=file` | prints the trim code for a part from three measured gains |
 | `make law` | the gain-law calculation behind the switch points and the trim (doc/notes/law-calculation.md) |
-| `make agc` | closes the tuner's AGC loop around the model with a -30 dBm blocker at every corner and at codes 0 and 7, from the parameter files of `make model`, and prints the settling times (`build/agc/agc_table.md`) |
+| `make model` | the `model` bench at the four corners side by side: block runs, the model's parameters, the model in Icarus beside the whole LNA; the parameter files go to `build/model/CORNER/params.txt` |
+| `make agc` | closes the tuner's AGC loop around the model with a -30 dBm blocker at every corner and at codes 0 and 7, and prints the settling times (`build/agc/agc_table.md`); it reads the parameter files of the last `signoff run`, or those of `make model` with `MODEL_DIR=build/model` |
 | `make check` | the tests, then `signoff run` on `signoff/noon_ladder.toml`, then the pending list |
 | `make datasheet` | writes [doc/datasheet.md](doc/datasheet.md) and its plots in `doc/plots/` (generated files) from the last `signoff run` of `signoff/noon_ladder.toml`, `signoff/pending` and the AGC table of `make agc`, with gnuplot; it starts no simulation, and fails on a missing or unreadable input |
 
@@ -123,9 +125,24 @@ The program prints the code that best straightens the law. It stops with a messa
 
 The project is signed off by `signoff`, a command that this project needs on the machine and does not contain. `signoff run signoff/noon_ladder.toml` runs every bench at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot), with ten mismatch samples for the gain law and for the project's mismatch rows, and holds each figure to the locked limits in `signoff/noon_ladder.limits.toml`. `signoff/core.toml`, `signoff/ladder.toml`, `signoff/gain_cells.toml` and `signoff/steering.toml` judge the drawn blocks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason, which CI prints.
 
-The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`) and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`.
+The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`), a replica of cell 2 drawn 6 um wide instead of 4 um, so that the cell runs at 100 times its steering current instead of 150 (caught by the `cells_matched` row on the model's fitted cell gains, which read 2.1 dB apart at tt against 1 dB), and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
 
-Tools needed: ngspice, xschem, Magic, netgen, KLayout, signoff, tclsh 8.6 with tcltest and tcllib, GNU make, gnuplot, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
+Tools needed: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog 13 or later, signoff, tclsh 8.6 with tcltest and tcllib, GNU make, gnuplot, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
+
+## Model
+
+`model/` holds a real-number SystemVerilog model of the whole LNA at 770 MHz, one module a block, for records too long for transistors (the AGC loop). The steering (`steering.sv`) passes the tail down a stack of logistic pairs, s = 1 / (1 + exp(-(VCTRL - VR) / w)), with two head pairs, a boost into cell 0 and the trim code moving pair 2 by a fixed step. Each cell (`gain_cell.sv`) has the gain A = off + c g (j feed - g) / (g + j pole) from its tap to OUT, where g is the EKV interpolation of its current. The feedforward term stands for the input device's gate-drain capacitance, which passes more than its gm below a few uA and turns the cell's phase through about 135 degrees. The hold-offs of cells 0 and 1 take the cell's current once IB3 outweighs the blocking current. The ladder (`ladder.sv`) and the buffer (`buffer.sv`) are complex ratios, and the top (`noon_ladder_model.sv`) sums tap times cell gain, then carries the noise figure (the front referred to the source, the cells in proportion to their gains, the output stages) and the input compression from cell 0's gain against its swing at T0.
+
+Every parameter comes from block runs that the `model` bench (`scripts/model_bench.tcl`, fits in `scripts/model_fit.tcl`) makes at the corner through signoff: the steering against VCTRL at each code into the cells' replicas, each cell's complex gain at eight currents, the hold-offs against the blocking current, each tap over RFIN with the tail in its own cell, the buffer, the noise contributions at 0.45 VDD and cell 0's gain at twelve T0 amplitudes. The bench writes `params.txt` in its run folder, runs the model in Icarus at the 17 VCTRL steps and codes 0, 4 and 7, runs the whole LNA's schematics at the same points, and prints the largest difference as `gain_error_db`. `doc/notes/model-agreement.md` has the fits that failed on the way.
+
+| Corner | Largest gain difference (dB) | Noise figure at VCTRL_MIN, model / transistors (dB) | P1dB at VCTRL_MAX, model / transistors (dBm) |
+|---|---|---|---|
+| tt | 0.76 | 4.81 / 4.95 | 5.11 / 4.89 |
+| ss_cold | 0.80 | 4.09 / 4.02 | 6.00 / above 5 |
+| ss_hot | 0.92 | 6.40 / 6.33 | 4.12 / 4.44 |
+| ff_hot | 0.78 | 5.97 / 6.25 | 3.18 / 3.14 |
+
+These are from the sign-off run of 2026-12-20 09:15 UTC, with the transistor figures on schematics at code 4. The model's noise and compression figures are printed beside the transistors and gate nothing. `model/model_tb.sv` is the model's self-checking testbench on hand-written parameters in `tests/cases/`, which `make test` runs: a code step moves pair 2 by the trim step, a VCTRL step moves the gain by a single pair's slope, both ways, and any unknown output, missing or garbled parameter file fails.
 
 ## AGC loop
 
@@ -143,19 +160,22 @@ The tuner holds the level at the mixer input with a detector and an integrator t
 A run takes 15000 steps of 20 ns. It has settled when the level at the mixer input stays within 1 dB of the target over the last 100 us, and its settling time is the end of the last step outside that band. Each run prints one line, for example:
 
 ```
-agc corner=tt code=0 settled=1 settling_us=38.34 final_vctrl_v=1.2061 final_gain_db=-16.08 output_dbm=-47.00
+agc corner=tt code=0 settled=1 settling_us=40.22 final_vctrl_v=1.2187 final_gain_db=-16.42 output_dbm=-47.00
 ```
 
 A run that does not settle prints `settled=0 settling_us=none` and stops with a FATAL message. `scripts/agc.tcl` compiles the loop once, runs every corner at codes 0 and 7, and writes the table below into `build/agc/agc_table.md` (generated). It fails on a missing parameter file (with "run make model first"), a loop that does not settle, an output line that does not parse, or a failed run. `-params FOLDER` reads the corners from another folder, and `-file PARAMS` runs the two codes on one parameter file.
 
-The four corners wait for the parameter files of `make model`. The other rows come from the model with the hand-written parameter set of its testbench (`tclsh scripts/agc.tcl -file tests/cases/model_params.txt`, this revision), which is not a corner.
+The table below comes from `make agc` of 2026-12-20 09:18 UTC on the parameter files of the sign-off run of 09:15 UTC (`build/signoff/noon_ladder/spec/model`), so every figure is the model's.
 
-| Parameters | Code | Settling time (us) | Final VCTRL (V) | Final gain (dB) | Output level (dBm) |
+| Corner | Code | Settling time (us) | Final VCTRL (V) | Final gain (dB) | Output level (dBm) |
 |---|---|---|---|---|---|
-| tt, ss_cold, ss_hot, ff_hot | 0, 7 | from `make agc` after `make model` | | | |
-| tests/cases/model_params.txt | 0 | 38.34 | 1.2061 | -16.08 | -47.00 |
-| tests/cases/model_params.txt | 7 | 38.94 | 1.2346 | -16.08 | -47.00 |
+| tt | 0 | 40.22 | 1.2187 | -16.42 | -47.00 |
+| tt | 7 | 40.36 | 1.2507 | -16.42 | -47.00 |
+| ss_cold | 0 | 33.94 | 1.1121 | -16.77 | -47.00 |
+| ss_cold | 7 | 33.92 | 1.1400 | -16.77 | -47.00 |
+| ss_hot | 0 | 41.72 | 1.0931 | -15.93 | -47.00 |
+| ss_hot | 7 | 43.72 | 1.1268 | -15.93 | -47.00 |
+| ff_hot | 0 | 48.92 | 1.2986 | -15.98 | -47.00 |
+| ff_hot | 7 | 50.20 | 1.3379 | -15.98 | -47.00 |
 
-## Not built yet
-
-The model bench, `make agc` at the four corners and the datasheet are being completed; see `signoff/pending`.
+The loop settles within 34 to 50 us at every corner and both codes, most of which is the climb from 0 V to VCTRL_MIN before the gain moves. The final gain differs between corners because RFIN sits at a slightly different share of the source EMF.
