@@ -95,6 +95,11 @@ xbuffer out outp outn vbn vdd 0 buffer
 }
 }
 
+# echo of a complex ratio as "key = fields re im"
+proc model_bench::complex_echo {key fields expression} {
+    return "let ratio = $expression\nlet ratio_re = real(ratio)\nlet ratio_im = imag(ratio)\necho \"$key = $fields \$&ratio_re \$&ratio_im\"\n"
+}
+
 proc model_bench::set_currents {currents} {
     set text ""
     foreach current $currents index {0 1 2 3} {
@@ -202,8 +207,9 @@ set num_threads=1
             lset currents $blocking $amount
             lset currents 3 [expr {$full_ua - $amount}]
             append text [set_currents $currents]
-            append text "reset\nac lin 1 770e6 770e6\nlet a = v(out) / v(t$cell)\nlet ar = real(a)\nlet ai = imag(a)\n"
-            append text "echo \"hold = $cell $amount \$&ar \$&ai\"\ndestroy all\n"
+            append text "reset\nac lin 1 770e6 770e6\n"
+            append text [complex_echo hold "$cell $amount" "v(out) / v(t$cell)"]
+            append text "destroy all\n"
         }
     }
     append text ".endc\n.end\n"
@@ -233,9 +239,9 @@ set num_threads=1
         lset currents $tap $full_ua
         append text [set_currents $currents]
         append text "reset\nac lin 1 770e6 770e6\n"
-        append text "let t = v(t$tap) / v(rfin)\nlet tr = real(t)\nlet ti = imag(t)\necho \"tap = $tap \$&tr \$&ti\"\n"
+        append text [complex_echo tap $tap "v(t$tap) / v(rfin)"]
         if {$tap == 0} {
-            append text "let r = v(rfin) / v(source)\nlet rr = real(r)\nlet ri = imag(r)\necho \"emf = \$&rr \$&ri\"\n"
+            append text [complex_echo emf "" "v(rfin) / v(source)"]
         }
         append text "destroy all\n"
     }

@@ -6,6 +6,8 @@ The switch points, the transition widths, the ladder steps, the head boost and t
 
 The steering is a stack of pairs. Pair k passes the share s = 1 / (1 + exp(-a (VCTRL - VRk) / w)) of its incoming current on to the next pair and sends the rest to the cell that its reference side feeds. The control side of the last pair feeds cell 3. Here w is the natural transition width of a plain pair as a fraction of VDD and a is the gain of the attenuator in front of the pair (1 for the head pairs, 0.64 for pairs 2 and 3). A boost pair adds b (1 - logistic((VCTRL - VR0) / w)) of the tail into cell 0. Cell k carries 15 mA times its share, and its gm follows the EKV interpolation gm = I / (n Ut (0.5 + sqrt(0.25 + I/Ispec))) with n = 1.52 and Ispec of 7 mA for cell 0 and 3.5 mA for cells 1 to 3 at tt, scaled with mobility and the square of temperature. Tap k is the product of the ladder steps before it, and the gain is 20 log of the sum of tap times gm. The law error is the largest deviation of 17 gains from VCTRL_MIN to VCTRL_MAX from their least-squares line.
 
+The real-number model in `model/` carries these equations with three changes that its agreement with the transistors needed (doc/notes/model-agreement.md): the two head pairs have a width each, each cell's gain is complex and includes the input device's gate-drain feedforward through the cascode's pole, and the hold-offs of cells 0 and 1 take their cell's current near the top of the range. Its parameters are fitted to block runs at each corner by the `model` bench rather than set by hand.
+
 The width w is taken from the transistors rather than from n kT/q: a logistic fit of the steering bench's IBk/ITAIL over 17 points gives 0.0224 VDD at tt, 0.0223 at ss_cold, 0.0304 at ss_hot and 0.0229 at ff_hot for the head pairs (nfet_01v8_lvt 1600/0.5 at 100 uA), and about 1/0.53 of that for pairs 2 and 3 behind the attenuator. The fit residual is 0.5 to 2.5 % of the tail.
 
 ## Results
