@@ -21,7 +21,7 @@ The ladder, the gain cells and the steering are drawn in Magic and placed as one
 
 ## Results
 
-The figures below come from `signoff run signoff/noon_ladder.toml` of 2026-12-20 09:15 UTC on this revision (17 minutes on 8 cores, the run from which [the datasheet](doc/datasheet.md) is generated) at the four corners of the specification. The figures of the earlier rows did not change from the previous revision's clean-clone run of `.ci/run`. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
+The figures below come from `signoff run signoff/noon_ladder.toml` of 2026-12-20 09:15 UTC on this revision (17 minutes on 8 cores, the run from which [the datasheet](doc/datasheet.md) is generated) at the four corners of the specification. `.ci/run` on a clean clone of this revision with an empty HOME then passed in 18 minutes on 8 cores (started 2026-12-20 09:31 UTC) and gave the same figures. The figures of the earlier rows did not change from the previous revision's run. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
