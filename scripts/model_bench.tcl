@@ -72,10 +72,12 @@ proc model_bench::preamble {title header netlist} {
     return "$title\n.include $header\n.include $netlist\n.include [file join $::root spice fixtures.spice]\n.include [file join $::root spice mixer_input.spice]\n"
 }
 
-# the steering's reference sets VBN for the cascode bias and the buffer; its
-# outputs run into a source where the cells' currents are forced
+# the gain cells with their currents forced, amid the LNA's own termination, input
+# coil, cascode bias and buffer (spice/lna_blocks.spice) and the mixer input; the
+# steering's reference sets VBN, and its outputs run into a source
 proc model_bench::forced_cells {} {
-    return {
+    set text "vvss vss 0 0\n.include [file join $::root spice noon_ladder.spice]\n.include [file join $::root spice lna_blocks.spice]\n"
+    append text {
 vdd vdd 0 {vdd}
 vfixture vfix 0 1.8
 xmixer outp outn vfix 0 mixer_input
@@ -90,9 +92,8 @@ iib1 vdd ib1 {ib1 * 1u}
 iib2 vdd ib2 {ib2 * 1u}
 iib3 vdd ib3 {ib3 * 1u}
 xcells t0 t1 t2 t3 ib0 ib1 ib2 ib3 vcas out vdd 0 gain_cells
-xbias vbn vcas vdd 0 cascode_bias
-xbuffer out outp outn vbn vdd 0 buffer
 }
+    return $text
 }
 
 # echo of a complex ratio as "key = fields re im"
@@ -190,9 +191,9 @@ set num_threads=1
             }
             append text [set_currents $currents]
             append text "reset\nac lin 1 770e6 770e6\n"
-            append text "let a = v(out) / v(t$cell)\nlet b = (v(outp) - v(outn)) / v(out)\n"
-            append text "let ar = real(a)\nlet ai = imag(a)\nlet br = real(b)\nlet bi = imag(b)\n"
-            append text "echo \"cell = $cell $current \$&ar \$&ai \$&br \$&bi\"\ndestroy all\n"
+            append text [complex_echo cell "$cell $current" "v(out) / v(t$cell)"]
+            append text [complex_echo buffer "$cell $current" "(v(outp) - v(outn)) / v(out)"]
+            append text "destroy all\n"
         }
     }
     # hold-offs: 1 uA in the held cell while the tail moves between the engaging cell 3
@@ -226,10 +227,6 @@ proc model_bench::front_deck {header netlist} {
     append text {
 vsource source 0 dc 0 ac 1
 rsource source rfin 50
-xterm rfin 0 termination
-lcoil rfin coil_loss {coil_nh * 1n}
-rcoil coil_loss 0 {2 * 3.14159265 * 600e6 * coil_nh * 1n / 15}
-.param coil_nh = 18
 xladder rfin t0 t1 t2 t3 0 ladder
 .control
 set num_threads=1
@@ -436,6 +433,7 @@ proc model_bench::fit_steering {rows parameters} {
     lassign [model_fit::boost $low $low_excess] boost vr width offset
     dict set parameters boost $boost
     dict set parameters boost_vr $vr
+    dict set parameters boost_w $width
     set head {}
     foreach point $points {
         lassign $point x i0 i1 i2 i3
@@ -447,7 +445,6 @@ proc model_bench::fit_steering {rows parameters} {
     dict set parameters head_a_w $first_width
     dict set parameters head_b_vr $second
     dict set parameters head_b_w $second_width
-    dict set parameters boost_w $width
     return [list $parameters [dict get $by_code 4]]
 }
 
@@ -457,15 +454,13 @@ proc model_bench::mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-proc model_bench::fit_cells {rows parameters} {
-    set buffer {}
+proc model_bench::fit_cells {rows buffers parameters} {
     foreach cell {0 1 2 3} {
         set currents {}
         set gains {}
         set off {}
-        set phases {}
         foreach row $rows {
-            lassign $row index current re im buffer_re buffer_im
+            lassign $row index current re im
             if {$index != $cell} { continue }
             if {$current == 0} {
                 set off [list $re $im]
@@ -473,7 +468,6 @@ proc model_bench::fit_cells {rows parameters} {
             }
             lappend currents $current
             lappend gains [list $re $im]
-            if {$cell == 0} { set buffer [list $buffer_re $buffer_im] }
         }
         if {$off eq ""} { model_fit::fail "model bench: cell $cell has no point with the cell off" }
         lassign $off off_re off_im
@@ -492,9 +486,15 @@ proc model_bench::fit_cells {rows parameters} {
         dict set parameters cell${cell}_off_re $off_re
         dict set parameters cell${cell}_off_im $off_im
     }
+    # the buffer where cell 0 carries most, as near VCTRL_MIN
+    set buffer {}
+    foreach row $buffers {
+        lassign $row index current re im
+        if {$index == 0 && ($buffer eq "" || $current > [lindex $buffer 0])} { set buffer [list $current $re $im] }
+    }
     if {$buffer eq ""} { model_fit::fail "model bench: no buffer gain" }
-    dict set parameters buffer_re [lindex $buffer 0]
-    dict set parameters buffer_im [lindex $buffer 1]
+    dict set parameters buffer_re [lindex $buffer 1]
+    dict set parameters buffer_im [lindex $buffer 2]
     return $parameters
 }
 
@@ -526,7 +526,7 @@ proc model_bench::fit_holdoffs {rows parameters} {
         set gain [dict get $parameters holdoff${cell}_gain]
         set best {}
         foreach knee {0.1 0.2 0.3 0.5 0.7 1.0 1.5 2.0 3.0} {
-            for {set i 0} {$i <= 400} {incr i} {
+            for {set i 0} {$i <= 800} {incr i} {
                 set sink [expr {0.05 * $i}]
                 set error 0.0
                 foreach point $points {
@@ -537,6 +537,9 @@ proc model_bench::fit_holdoffs {rows parameters} {
                 }
                 if {$best eq "" || $error < [lindex $best 0]} { set best [list $error $sink $knee] }
             }
+        }
+        if {[lindex $best 1] <= 0.0 || [lindex $best 1] >= 40.0} {
+            model_fit::fail "model bench: the sink of cell $cell's hold-off fits at the end of its range, [lindex $best 1] uA"
         }
         dict set parameters holdoff${cell}_sink_ua [lindex $best 1]
         dict set parameters holdoff${cell}_knee_ua [lindex $best 2]
@@ -637,18 +640,17 @@ proc model_bench::main {} {
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     set supply [environment SIGNOFF_VDD]
-    set temperature [environment SIGNOFF_TEMP]
 
-    # the hold-offs are fixed device ratios of gain_cells: a copy of IB3 against a copy of
-    # IB1 (cell 0) or IB2 (cell 1) and a sink of about 2 uA, into a hold device 16 or 2
-    # times the net current (doc/notes/cells-holdoff-share.md)
+    # the hold-offs' device ratios in gain_cells: a copy of IB3 against a copy of IB1
+    # (cell 0) or IB2 (cell 1), into a hold device 16 or 2 times the net current
+    # (doc/notes/cells-holdoff-share.md); their sinks and knees are fitted below
     set parameters [dict create vdd $supply \
-        holdoff0_engage 0.25 holdoff0_block 0.025 holdoff0_sink_ua 2.0 holdoff0_gain 16.0 \
-        holdoff1_engage 0.25 holdoff1_block 2.5 holdoff1_sink_ua 2.0 holdoff1_gain 2.0]
+        holdoff0_engage 0.25 holdoff0_block 0.025 holdoff0_gain 16.0 \
+        holdoff1_engage 0.25 holdoff1_block 2.5 holdoff1_gain 2.0]
     set steering_log [run_deck $folder steering [steering_deck $header $netlist $supply]]
     lassign [fit_steering [records $steering_log steering 6] $parameters] parameters steering
     set cells_log [run_deck $folder cells [cells_deck $header $netlist]]
-    set parameters [fit_cells [records $cells_log cell 6] $parameters]
+    set parameters [fit_cells [records $cells_log cell 4] [records $cells_log buffer 4] $parameters]
     set parameters [fit_holdoffs [records $cells_log hold 4] $parameters]
 
     set front [run_deck $folder front [front_deck $header $netlist]]
@@ -688,7 +690,6 @@ proc model_bench::main {} {
     write_file [file join $folder model_gain.txt] $table
 
     # noise figure at VCTRL_MIN and P1dB at VCTRL_MAX, model beside transistors
-    set source [noise_figure::source_noise [single $lna source_gain_min] 50.0]
     set nf [expr {10.0 * log10([noise_figure::factor [single $lna noise_out_min] [single $lna source_gain_min] 50.0])}]
     set p1db_log [run_deck $folder p1db [p1db_deck $header $netlist]]
     set p1db [single $p1db_log p1db_dbm]
