@@ -114,6 +114,17 @@ proc law::control_points {} {
     return $points
 }
 
+# a list of {x y} points as the two lists {xs ys}
+proc law::columns {points} {
+    set xs {}
+    set ys {}
+    foreach point $points {
+        lappend xs [lindex $point 0]
+        lappend ys [lindex $point 1]
+    }
+    return [list $xs $ys]
+}
+
 # least-squares line through (x, y), as {offset slope}
 proc law::line_fit {xs ys} {
     set n [llength $xs]

@@ -98,13 +98,7 @@ proc trim_bench::simulate {folder name header netlist code temperature supply st
 }
 
 proc trim_bench::law_error {gains} {
-    set xs {}
-    set ys {}
-    foreach point $gains {
-        lappend xs [lindex $point 0]
-        lappend ys [lindex $point 1]
-    }
-    return [law::line_error $xs $ys]
+    return [law::line_error {*}[law::columns $gains]]
 }
 
 # 1 where the held code leaves a larger law error than code 4, to the printed digit
