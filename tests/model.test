@@ -213,3 +213,66 @@ test bench-compare-missing-point {a transistor point the model lacks is refused}
 test bench-compare-count {a sweep with a step missing is refused} {
     fit_error {model_bench::compare [lrange [law_rows $flat] 0 15] [model_law $flat] 1}
 } {MODEL INPUT}
+
+# the bench's fits on block sweeps made from the model's own equations
+proc steering_rows {parameters} {
+    set rows {}
+    foreach code {4 0 1 2 3 5 6 7} {
+        set points [expr {$code == 4 ? 49 : 11}]
+        set first [expr {$code == 4 ? 0.36 : 0.46}]
+        set step [expr {$code == 4 ? 0.01 : 0.02}]
+        for {set i 0} {$i < $points} {incr i} {
+            set x [expr {$first + $step * $i}]
+            set logistic model_fit::logistic
+            set head [expr {[$logistic [expr {($x - [dict get $parameters a]) / [dict get $parameters wa]}]] \
+                * [$logistic [expr {($x - [dict get $parameters b]) / [dict get $parameters wb]}]]}]
+            set second [$logistic [expr {($x - [dict get $parameters vr2] - 0.003 * ($code - 4)) / [dict get $parameters w2]}]]
+            set third [$logistic [expr {($x - [dict get $parameters vr3]) / [dict get $parameters w3]}]]
+            set kick [expr {0.05 * (1.0 - [$logistic [expr {($x - 0.45) / 0.016}]])}]
+            lappend rows [list $code $x [expr {100.0 * (1.0 - $head + $kick)}] [expr {100.0 * $head * (1.0 - $second)}] \
+                [expr {100.0 * $head * $second * (1.0 - $third)}] [expr {100.0 * $head * $second * $third}]]
+        }
+    }
+    return $rows
+}
+test bench-fit-steering {the steering fit gives back the pairs, the trim step and the boost} {
+    set truth {a 0.42 wa 0.02 b 0.45 wb 0.025 vr2 0.55 w2 0.035 vr3 0.66 w3 0.04}
+    set fitted [lindex [model_bench::fit_steering [steering_rows $truth] {}] 0]
+    list [format %.3f [dict get $fitted pair2_vr_code4]] [format %.4f [dict get $fitted pair2_trim_step]] \
+        [format %.3f [dict get $fitted pair2_w]] [format %.3f [dict get $fitted pair3_vr]] [format %.3f [dict get $fitted pair3_w]] \
+        [format %.3f [dict get $fitted boost]] [format %.3f [dict get $fitted boost_vr]] [format %.1f [dict get $fitted steering_full_ua]]
+} {0.550 0.0030 0.035 0.660 0.040 0.050 0.450 100.0}
+test bench-fit-steering-code-missing {a sweep without one of the codes is refused} {
+    set rows [lsearch -all -inline -not -index 0 [steering_rows {a 0.42 wa 0.02 b 0.45 wb 0.025 vr2 0.55 w2 0.035 vr3 0.66 w3 0.04}] 6]
+    fit_error {model_bench::fit_steering $rows {}}
+} {MODEL INPUT}
+
+set cell_truth {cell0_scale 0.17 cell0_phase_deg -46 cell0_ispec_ua 100 cell0_feed_ua 0.4 cell0_pole_ua 0.9
+    cell0_soften_per_ua 0.001 cell0_off_re 0.001 cell0_off_im 0.002
+    cell1_scale 0.18 cell1_phase_deg -46 cell1_ispec_ua 50 cell1_feed_ua 0.4 cell1_pole_ua 0.9
+    cell1_soften_per_ua 0.002 cell1_off_re 0.001 cell1_off_im 0.002
+    holdoff0_engage 0.25 holdoff0_block 0.025 holdoff0_gain 16.0
+    holdoff1_engage 0.25 holdoff1_block 2.5 holdoff1_gain 2.0}
+proc hold_rows {parameters sinks knee} {
+    set rows {}
+    foreach {cell blocking amounts} {0 1 {50 60 65 70 72 74 76 78 80 85 90} 1 2 {1 2 3 4 5 6 7 8 10 12 16}} {
+        foreach amount $amounts {
+            set net [expr {[dict get $parameters holdoff${cell}_engage] * (100.0 - $amount) \
+                - [dict get $parameters holdoff${cell}_block] * $amount - [lindex $sinks $cell]}]
+            set left [expr {max(0.0, 1.0 - [dict get $parameters holdoff${cell}_gain] * [model_bench::softplus $net $knee])}]
+            lappend rows [list $cell $amount {*}[model_bench::cell_gain $parameters $cell $left]]
+        }
+    }
+    return $rows
+}
+test bench-fit-holdoffs {the hold-off fit gives back each sink and the knee} {
+    set fitted [model_bench::fit_holdoffs [hold_rows $cell_truth {6.0 11.5} 0.5] $cell_truth]
+    list [dict get $fitted holdoff0_sink_ua] [dict get $fitted holdoff0_knee_ua] [dict get $fitted holdoff1_sink_ua] [dict get $fitted holdoff1_knee_ua]
+} {6.0 0.5 11.5 0.5}
+test bench-fit-holdoffs-order {sinks of the other order come back in their own cells} {
+    set fitted [model_bench::fit_holdoffs [hold_rows $cell_truth {11.5 6.0} 0.5] $cell_truth]
+    list [dict get $fitted holdoff0_sink_ua] [dict get $fitted holdoff1_sink_ua]
+} {11.5 6.0}
+test bench-fit-holdoffs-never {a hold-off that never engages in the sweep is refused} {
+    fit_error {model_bench::fit_holdoffs [hold_rows $cell_truth {-40.0 11.5} 0.5] $cell_truth}
+} {MODEL INPUT}
