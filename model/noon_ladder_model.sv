@@ -87,7 +87,7 @@ module noon_ladder_model (
     gain_im = b_re * sum_im + b_im * sum_re;
     gain_db = 10.0 * $log10(gain_re * gain_re + gain_im * gain_im);
 
-    // noise factor: the front referred to the EMF, the cells in proportion to their gm,
+    // noise factor: the front referred to the EMF, the cells in proportion to their gains,
     // the load and buffer at the output
     emf_gain2 = (gain_re * gain_re + gain_im * gain_im) * (in_re * in_re + in_im * in_im);
     source_noise = 4.0 * BOLTZMANN * 290.0 * SOURCE_OHMS * emf_gain2;

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: agc.tcl ?-params FOLDER? ?-file PARAMS?
 #
-# FOLDER holds CORNER/params.txt for every corner (build/model unless given); -file runs
-# one parameter file instead.
+# FOLDER holds CORNER/params.txt for every corner: build/model unless given, and the last
+# signoff run's spec/model when make agc calls it. -file runs one parameter file instead.
 
 namespace eval agc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -173,7 +173,7 @@ proc agc::main {arguments} {
             lappend runs $corner $path
         }
         if {[llength $missing] > 0} {
-            puts stderr "agc: missing parameter files: [join $missing {, }]; run make model first"
+            puts stderr "agc: missing parameter files: [join $missing {, }]; signoff run writes them, or make model for MODEL_DIR=build/model"
             return 1
         }
         set source "the parameter files in [shown $folder]"

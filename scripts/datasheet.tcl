@@ -402,12 +402,7 @@ proc datasheet::read_law_log {path} {
 
 # deviation of each gain from the least-squares line through all of them
 proc datasheet::law_deviation {gains} {
-    set xs {}
-    set ys {}
-    foreach point $gains {
-        lappend xs [lindex $point 0]
-        lappend ys [lindex $point 1]
-    }
+    lassign [law::columns $gains] xs ys
     lassign [law::line_fit $xs $ys] offset slope
     set deviations {}
     foreach x $xs y $ys {
@@ -682,7 +677,7 @@ proc datasheet::document {options config results unmet pending run agc images mo
 
     append text "## Design\n\n"
     append text "noon-ladder is a single-ended variable-gain LNA for the 470 to 770 MHz front end of a one-segment ISDB-T tuner, on SKY130 1.8 V devices. "
-    append text "One control voltage steers about 50 to 55 dB of gain continuously, and a 3-bit trim code straightens the dB law so that the tuner's AGC loop sees a constant slope.\n\n"
+    append text "One control voltage steers 48 to 54 dB of gain continuously (the span over the corners in the sign-off run), and a 3-bit trim code straightens the dB law so that the tuner's AGC loop sees a constant slope.\n\n"
     append text "The input drives a three-section capacitive ladder with taps T0 to T3. Each tap feeds a cascoded common-source cell, and the four cells share one load at OUT. "
     append text "A cascade of differential pairs steers one constant tail current between the gate biases of the cells. "
     append text "As VCTRL rises the current moves from cell 0 to cell 3, and the gain falls by the 57 dB of the ladder. "

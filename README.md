@@ -1,6 +1,6 @@
 # noon-ladder
 
-noon-ladder is a single-ended variable-gain LNA for the 470 to 770 MHz front end of a one-segment ISDB-T tuner, on SKY130 1.8 V devices. It steers about 50 to 55 dB of gain continuously from one control voltage, and its dB law is trimmed by a 3-bit code so that the tuner's AGC loop sees a constant slope.
+noon-ladder is a single-ended variable-gain LNA for the 470 to 770 MHz front end of a one-segment ISDB-T tuner, on SKY130 1.8 V devices. It steers 48 to 54 dB of gain continuously from one control voltage (the span over the corners), and its dB law is trimmed by a 3-bit code so that the tuner's AGC loop sees a constant slope.
 
 The input drives a three-section capacitive ladder. Four cascoded common-source cells, one on each tap, share one load at OUT, and a cascade of differential pairs steers one constant tail current between their gate biases. As VCTRL rises the current moves from the cell on tap 0 to the cell on tap 3, so the gain falls by the ladder's 57 dB. Two stacked pairs at the head hand cell 0 over to cell 1, a small boost pair adds 9 % of the tail to cell 0 near maximum gain, and pairs 2 and 3 see VCTRL through a resistive attenuator of 0.64, which widens their transitions so the law has no plateaus. The hold-offs of cells 0 and 1 keep their gates near VSS once later cells carry the tail, so tap-0 signal does not leak to the output at low gain. A differential pair with one gate at AC ground turns the single-ended output into the differential drive of the mixers. The circuit is the MOS form of the ladder LNA in "A Digital Terrestrial Television 1-segment Tuner for Mobile Appliances" (section 2, figure 4).
 
@@ -163,7 +163,7 @@ A run takes 15000 steps of 20 ns. It has settled when the level at the mixer inp
 agc corner=tt code=0 settled=1 settling_us=40.22 final_vctrl_v=1.2187 final_gain_db=-16.42 output_dbm=-47.00
 ```
 
-A run that does not settle prints `settled=0 settling_us=none` and stops with a FATAL message. `scripts/agc.tcl` compiles the loop once, runs every corner at codes 0 and 7, and writes the table below into `build/agc/agc_table.md` (generated). It fails on a missing parameter file (with "run make model first"), a loop that does not settle, an output line that does not parse, or a failed run. `-params FOLDER` reads the corners from another folder, and `-file PARAMS` runs the two codes on one parameter file.
+A run that does not settle prints `settled=0 settling_us=none` and stops with a FATAL message. `scripts/agc.tcl` compiles the loop once, runs every corner at codes 0 and 7, and writes the table below into `build/agc/agc_table.md` (generated). It fails on a missing parameter file (naming `signoff run` and `make model`, which write them), a loop that does not settle, an output line that does not parse, or a failed run. `-params FOLDER` reads the corners from another folder, and `-file PARAMS` runs the two codes on one parameter file.
 
 The table below comes from `make agc` of 2026-12-20 09:18 UTC on the parameter files of the sign-off run of 09:15 UTC (`build/signoff/noon_ladder/spec/model`), so every figure is the model's.
 

@@ -14,13 +14,13 @@ The remaining error comes from the steering fit. With the measured IBk in place 
 
 ## Record
 
-Runs of the `model` bench at one corner (`signoff sim signoff/noon_ladder.toml model --corner CORNER`, schematic netlists, no mismatch), worst of codes 0, 4 and 7:
+Runs of the `model` bench at one corner (`signoff sim signoff/noon_ladder.toml model --corner CORNER`, schematic netlists, no mismatch), worst of codes 0, 4 and 7. The second row re-fitted the block runs of the first at tt without simulating again; the others are runs of their own.
 
 | revision | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | logistic pairs, EKV magnitude with one phase | 12.36 | | | |
 | leakage floor left out, head with one width | 3.84 | | | |
-| complex cell fit, hold-offs with a hard knee | 0.82 | 0.67 | 3.39 | 0.78 |
+| complex cell fit, hold-offs with a hard knee, their sink from the half-current crossing | 0.82 | 0.67 | 3.39 | 0.78 |
 | pair fits on the tail side, hold-off knee fitted | 0.76 | 0.80 | 0.92 | 0.78 |
 
-The noise figure of the model at VCTRL_MIN, from noise contributions taken at 0.45 VDD, reads 4.81, 4.09, 6.40 and 5.97 dB against 4.95, 4.02, 6.33 and 6.26 dB on the transistors (tt, ss_cold, ss_hot, ff_hot, code 4, schematic). Its input P1dB at VCTRL_MAX, from cell 0's gain against its T0 swing, reads 5.1, 6.0, 4.1 and 3.2 dBm against 4.9, above 5, 4.4 and 3.1 dBm. The first compression fit drove T0 from 10 mV, where the transient's own error at ss_hot made cell 0's gain 80 % too large and the model's P1dB read -8.6 dBm, so the sweep now starts at 0.1 V.
+The noise figure of the model at VCTRL_MIN, from noise contributions taken at 0.45 VDD, reads 4.81, 4.09, 6.40 and 5.97 dB against 4.95, 4.02, 6.33 and 6.25 dB on the transistors (tt, ss_cold, ss_hot, ff_hot, code 4, schematic). Its input P1dB at VCTRL_MAX, from cell 0's gain against its T0 swing, reads 5.1, 6.0, 4.1 and 3.2 dBm against 4.9, above 5, 4.4 and 3.1 dBm. The first compression fit drove T0 from 10 mV, where the transient's own error at ss_hot made cell 0's gain 80 % too large and the model's P1dB read -8.6 dBm, so the sweep now starts at 0.1 V.
