@@ -499,12 +499,18 @@ proc model_bench::fit_cells {rows buffers parameters} {
 }
 
 # the current left in a cell whose gain is the given magnitude, by bisection on the
-# fitted cell; the share of the cell's 1 uA that the hold-off takes at each point of the
-# sweep then gives its sink and the softness of its knee by least squares on a grid
+# fitted cell. Where the hold-off takes half the cell's 1 uA, between two points of the
+# sweep, engage IB3 - block IBx - sink = 0.5 uA / gain gives a first sink; the share taken
+# at every point then gives the sink within 10 uA of it and the softness of the knee, by
+# least squares on a grid
 proc model_bench::fit_holdoffs {rows parameters} {
     variable full_ua
     foreach cell {0 1} {
+        set engage [dict get $parameters holdoff${cell}_engage]
+        set block [dict get $parameters holdoff${cell}_block]
+        set gain [dict get $parameters holdoff${cell}_gain]
         set points {}
+        set first {}
         foreach row $rows {
             lassign $row index amount re im
             if {$index != $cell} { continue }
@@ -515,19 +521,22 @@ proc model_bench::fit_holdoffs {rows parameters} {
                 set middle [expr {0.5 * ($low + $high)}]
                 if {[magnitude {*}[cell_gain $parameters $cell $middle]] < $target} { set low $middle } else { set high $middle }
             }
-            lappend points [list $amount [expr {1.0 - 0.5 * ($low + $high)}]]
+            set taken [expr {1.0 - 0.5 * ($low + $high)}]
+            if {[llength $points] > 0 && $first eq ""} {
+                lassign [lindex $points end] last_amount last_taken
+                if {($last_taken - 0.5) * ($taken - 0.5) <= 0.0 && $last_taken != $taken} {
+                    set crossing [expr {$last_amount + ($amount - $last_amount) * (0.5 - $last_taken) / ($taken - $last_taken)}]
+                    set first [expr {$engage * ($full_ua - $crossing) - $block * $crossing - 0.5 / $gain}]
+                }
+            }
+            lappend points [list $amount $taken]
         }
-        set takens [lmap point $points {lindex $point 1}]
-        if {[tcl::mathfunc::max {*}$takens] < 0.5 || [tcl::mathfunc::min {*}$takens] > 0.5} {
-            model_fit::fail "model bench: the hold-off of cell $cell does not cross half its current in the sweep"
-        }
-        set engage [dict get $parameters holdoff${cell}_engage]
-        set block [dict get $parameters holdoff${cell}_block]
-        set gain [dict get $parameters holdoff${cell}_gain]
+        if {$first eq ""} { model_fit::fail "model bench: the hold-off of cell $cell does not cross half its current in the sweep" }
         set best {}
+        set centre [expr {0.05 * round($first / 0.05)}]
         foreach knee {0.1 0.2 0.3 0.5 0.7 1.0 1.5 2.0 3.0} {
-            for {set i 0} {$i <= 800} {incr i} {
-                set sink [expr {0.05 * $i}]
+            for {set i -200} {$i <= 200} {incr i} {
+                set sink [expr {$centre + 0.05 * $i}]
                 set error 0.0
                 foreach point $points {
                     lassign $point amount taken
@@ -535,11 +544,11 @@ proc model_bench::fit_holdoffs {rows parameters} {
                     set hold [expr {$gain * [softplus $net $knee]}]
                     set error [expr {$error + pow(min(1.0, $hold) - $taken, 2)}]
                 }
-                if {$best eq "" || $error < [lindex $best 0]} { set best [list $error $sink $knee] }
+                if {$best eq "" || $error < [lindex $best 0]} { set best [list $error $sink $knee $i] }
             }
         }
-        if {[lindex $best 1] <= 0.0 || [lindex $best 1] >= 40.0} {
-            model_fit::fail "model bench: the sink of cell $cell's hold-off fits at the end of its range, [lindex $best 1] uA"
+        if {abs([lindex $best 3]) == 200} {
+            model_fit::fail "model bench: the sink of cell $cell's hold-off fits 10 uA from its first value, [format %.2f [lindex $best 1]] uA"
         }
         dict set parameters holdoff${cell}_sink_ua [lindex $best 1]
         dict set parameters holdoff${cell}_knee_ua [lindex $best 2]

@@ -267,12 +267,24 @@ proc hold_rows {parameters sinks knee} {
 }
 test bench-fit-holdoffs {the hold-off fit gives back each sink and the knee} {
     set fitted [model_bench::fit_holdoffs [hold_rows $cell_truth {6.0 11.5} 0.5] $cell_truth]
-    list [dict get $fitted holdoff0_sink_ua] [dict get $fitted holdoff0_knee_ua] [dict get $fitted holdoff1_sink_ua] [dict get $fitted holdoff1_knee_ua]
+    list [format %.1f [dict get $fitted holdoff0_sink_ua]] [dict get $fitted holdoff0_knee_ua] \
+        [format %.1f [dict get $fitted holdoff1_sink_ua]] [dict get $fitted holdoff1_knee_ua]
 } {6.0 0.5 11.5 0.5}
 test bench-fit-holdoffs-order {sinks of the other order come back in their own cells} {
     set fitted [model_bench::fit_holdoffs [hold_rows $cell_truth {11.5 6.0} 0.5] $cell_truth]
-    list [dict get $fitted holdoff0_sink_ua] [dict get $fitted holdoff1_sink_ua]
+    list [format %.1f [dict get $fitted holdoff0_sink_ua]] [format %.1f [dict get $fitted holdoff1_sink_ua]]
 } {11.5 6.0}
+# a sweep with one partial point fixes the hold-off's current, not its sink and knee apart
+test bench-fit-holdoffs-negative-sink {a sink below zero, as a wrong copy ratio would fit, gives back the held currents} {
+    set fitted [model_bench::fit_holdoffs [hold_rows $cell_truth {6.0 -3.0} 0.5] $cell_truth]
+    set worst 0.0
+    foreach amount {1 2 3 4 5 6 7 8 10 12 16} {
+        set truth [expr {2.0 * [model_bench::softplus [expr {0.25 * (100.0 - $amount) - 2.5 * $amount + 3.0}] 0.5]}]
+        set fit [expr {2.0 * [model_bench::softplus [expr {0.25 * (100.0 - $amount) - 2.5 * $amount - [dict get $fitted holdoff1_sink_ua]}] [dict get $fitted holdoff1_knee_ua]]}]
+        set worst [expr {max($worst, abs(min(1.0, $fit) - min(1.0, $truth)))}]
+    }
+    list [expr {[dict get $fitted holdoff1_sink_ua] < 0.0}] [expr {$worst < 0.02}]
+} {1 1}
 test bench-fit-holdoffs-never {a hold-off that never engages in the sweep is refused} {
     fit_error {model_bench::fit_holdoffs [hold_rows $cell_truth {-40.0 11.5} 0.5] $cell_truth}
 } {MODEL INPUT}
