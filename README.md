@@ -21,7 +21,7 @@ The ladder, the gain cells and the steering are drawn in Magic and placed as one
 
 ## Results
 
-The figures below come from `signoff run signoff/noon_ladder.toml` of 2026-12-20 09:15 UTC on this revision (17 minutes on 8 cores, the run from which [the datasheet](doc/datasheet.md) is generated) at the four corners of the specification. `.ci/run` on a clean clone of this revision with an empty HOME then passed in 18 minutes on 8 cores (started 2026-12-20 09:31 UTC) and gave the same figures. The figures of the earlier rows did not change from the previous revision's run. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of this revision, with an empty HOME and only `../shared` beside it, started on 2026-12-20 at 10:26 UTC (17 minutes on 8 cores). Its `signoff run signoff/noon_ladder.toml` finished at 10:43 UTC and is the run from which [the datasheet](doc/datasheet.md) is generated, at the four corners of the specification. The figures of the earlier rows did not change from the previous revision's run. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -142,7 +142,7 @@ Every parameter comes from block runs that the `model` bench (`scripts/model_ben
 | ss_hot | 0.92 | 6.40 / 6.33 | 4.12 / 4.44 |
 | ff_hot | 0.78 | 5.97 / 6.25 | 3.18 / 3.14 |
 
-These are from the sign-off run of 2026-12-20 09:15 UTC, with the transistor figures on schematics at code 4. The model's noise and compression figures are printed beside the transistors and gate nothing. `model/model_tb.sv` is the model's self-checking testbench on hand-written parameters in `tests/cases/`, which `make test` runs: a code step moves pair 2 by the trim step, a VCTRL step moves the gain by a single pair's slope, both ways, and any unknown output, missing or garbled parameter file fails.
+These are from the sign-off run of 2026-12-20 10:43 UTC, with the transistor figures on schematics at code 4. The model's noise and compression figures are printed beside the transistors and gate nothing. `model/model_tb.sv` is the model's self-checking testbench on hand-written parameters in `tests/cases/`, which `make test` runs: a code step moves pair 2 by the trim step, a VCTRL step moves the gain by a single pair's slope, both ways, and any unknown output, missing or garbled parameter file fails.
 
 ## AGC loop
 
@@ -165,7 +165,7 @@ agc corner=tt code=0 settled=1 settling_us=40.22 final_vctrl_v=1.2187 final_gain
 
 A run that does not settle prints `settled=0 settling_us=none` and stops with a FATAL message. `scripts/agc.tcl` compiles the loop once, runs every corner at codes 0 and 7, and writes the table below into `build/agc/agc_table.md` (generated). It fails on a missing parameter file (naming `signoff run` and `make model`, which write them), a loop that does not settle, an output line that does not parse, or a failed run. `-params FOLDER` reads the corners from another folder, and `-file PARAMS` runs the two codes on one parameter file.
 
-The table below comes from `make agc` of 2026-12-20 09:18 UTC on the parameter files of the sign-off run of 09:15 UTC (`build/signoff/noon_ladder/spec/model`), so every figure is the model's.
+The table below comes from `make agc` of 2026-12-20 10:43 UTC in the same CI run, on the parameter files of its sign-off run (`build/signoff/noon_ladder/spec/model`), so every figure is the model's.
 
 | Corner | Code | Settling time (us) | Final VCTRL (V) | Final gain (dB) | Output level (dBm) |
 |---|---|---|---|---|---|
