@@ -21,7 +21,7 @@ lcoil rfin coil 18n
 rcoil coil 0 4.52
 
 xcore rfin vctrl trim2 trim1 trim0 itail vbn vcas out vdd 0 core
-xbias vbn vcas vdd 0 cascode_bias
+xbias vbn out vcas vdd 0 cascode_bias
 
 * buffer input
 cbuf out 0 1p

@@ -44,7 +44,7 @@ rcoil coil 0 4.52
 vmdd vdd vddc 0
 xladder rfin t0 t1 t2 t3 0 ladder
 xcells t0 t1 t2 t3 ib0 ib1 ib2 ib3 vcas out vddc 0 gain_cells
-xbias vbn vcas vdd 0 cascode_bias
+xbias vbn out vcas vdd 0 cascode_bias
 
 * buffer input
 cbuf out 0 1p

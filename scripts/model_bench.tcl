@@ -127,7 +127,7 @@ vm1 ib1s ib1 0
 vm2 ib2s ib2 0
 vm3 ib3s ib3 0
 xcells t0 t1 t2 t3 ib0 ib1 ib2 ib3 vcas out vdd 0 gain_cells
-xbias vbn vcas vdd 0 cascode_bias
+xbias vbn out vcas vdd 0 cascode_bias
 cbuf out 0 1p
 .control
 set num_threads=1

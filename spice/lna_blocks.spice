@@ -6,7 +6,7 @@ lcoil RFIN coil_loss {coil_nh * 1n}
 rcoil coil_loss VSS {2 * 3.14159265 * 600e6 * coil_nh * 1n / 15}
 
 * bias
-xcascode VBN VCAS VDD VSS cascode_bias
+xcascode VBN OUT VCAS VDD VSS cascode_bias
 
 * output
 xbuffer OUT OUTP OUTN VBN VDD VSS buffer
