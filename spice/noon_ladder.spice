@@ -13,4 +13,4 @@ xcore RFIN VCTRL TRIM2 TRIM1 TRIM0 ITAIL VBN VCAS OUT VDD VSS core
 xcore RFIN VCTRL TRIM2 TRIM1 TRIM0 ITAIL VBN VCAS OUT VDD VSS core_schematic
 .ends
 
-.param coil_nh = 18
+.param coil_nh = 16

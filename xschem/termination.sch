@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {8 legs of 400 ohm (59 head, 341 body), 50 ohm in parallel} 30 -10 0 0 0.2 0.2 {}
+T {8 legs of 465 ohm, 58 ohm in parallel: with the coil loss and cell 0 the input is 50 ohm at vctrl_min, tt} 30 -10 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=RFIN}
 C {devices/iopin.sym} 0 100 0 0 {name=p2 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1
 W=5.73
-L=5.77
+L=6.93
 model=res_high_po
 spiceprefix=X
 mult=8}
