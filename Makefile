@@ -78,17 +78,27 @@ law:
 	tclsh scripts/law_report.tcl
 
 # the model bench at the four corners side by side, each in its own run folder; the
-# parameter files go to build/model/CORNER/params.txt
+# parameter files go to build/model/CORNER/params.txt, and only from a run whose exit
+# status and log (scripts/sim_log.tcl) show both rows met
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 model: netlist
 	@mkdir -p build/model
-	@for corner in $(MODEL_CORNERS); do \
+	@jobs=""; \
+	for corner in $(MODEL_CORNERS); do \
+	  rm -f build/model/$$corner/params.txt; \
 	  signoff sim $(CONFIG) model --corner $$corner --out build/model/run_$$corner -j 1 > build/model/$$corner.log 2>&1 & \
-	done; wait
-	@failed=""; for corner in $(MODEL_CORNERS); do \
-	  grep '^row model_agreement' build/model/$$corner.log || failed="$$failed $$corner"; \
-	  mkdir -p build/model/$$corner; \
-	  cp build/model/run_$$corner/spec/model/$$corner/params.txt build/model/$$corner/params.txt || failed="$$failed $$corner"; \
+	  jobs="$$jobs $$!:$$corner"; \
+	done; \
+	failed=""; \
+	for job in $$jobs; do \
+	  corner=$${job#*:}; status=0; \
+	  wait $${job%%:*} || status=1; \
+	  tclsh scripts/sim_log.tcl build/model/$$corner.log model model_agreement cells_matched || status=1; \
+	  if [ $$status = 0 ]; then \
+	    mkdir -p build/model/$$corner; \
+	    cp build/model/run_$$corner/spec/model/$$corner/params.txt build/model/$$corner/params.txt || status=1; \
+	  fi; \
+	  [ $$status = 0 ] || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "model bench failed at:$$failed (see build/model/CORNER.log)"; exit 1; fi
 
