@@ -34,9 +34,12 @@ cbuf out 0 1p
 .control
 set num_threads=1
 set labels = ( v40 v42p5 v45 v47p5 v50 v52p5 v55 v57p5 v60 v62p5 v65 v67p5 v70 v72p5 v75 v77p5 v80 )
+* worst figures, with the number of cell points that each one has seen
 let margin = 10
 let ratio_worst = 1
 let holdoff_max = 0
+let cell_points = 0
+let holdoff_points = 0
 let point = 0
 foreach step 40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80
   let point = point + 1
@@ -83,6 +86,7 @@ foreach step 40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80
         let share = ihold[k] / ib[k]
         echo "holdoff{$&k}_share_$label = $&share"
         let holdoff_max = max(holdoff_max, share)
+        let holdoff_points = holdoff_points + 1
       end
       if abs(ratio - 1) gt abs(ratio_worst - 1)
         let ratio_worst = ratio
@@ -91,6 +95,7 @@ foreach step 40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80
       if m lt margin
         let margin = m
       end
+      let cell_points = cell_points + 1
     end
     if frac lt 0.001
       let bias = tap[k]
@@ -103,8 +108,17 @@ foreach step 40 42.5 45 47.5 50 52.5 55 57.5 60 62.5 65 67.5 70 72.5 75 77.5 80
     echo "out_dc_v40 = $&v(out)"
   end
 end
-echo "vdsat_margin_min = $&margin"
-echo "cell_ratio_worst = $&ratio_worst"
-echo "holdoff_share_max = $&holdoff_max"
+* a worst figure that no cell point reached is left out, so that its row fails
+if cell_points > 0
+  echo "vdsat_margin_min = $&margin"
+  echo "cell_ratio_worst = $&ratio_worst"
+else
+  echo "no cell carried 1 % of the tail at any VCTRL point, so vdsat_margin_min and cell_ratio_worst are not printed"
+end
+if holdoff_points > 0
+  echo "holdoff_share_max = $&holdoff_max"
+else
+  echo "neither cell 0 nor cell 1 carried 1 % of the tail at any VCTRL point, so holdoff_share_max is not printed"
+end
 .endc
 .end

@@ -18,6 +18,7 @@ vport2 port2p port2n dc 0 ac {reverse}
 set num_threads=1
 let k_min = 1e9
 let delta_max = 0
+let steps = 0
 foreach step 40 45 50 55 60 65 70 75 80
   alterparam percent = $step
   alterparam forward = 1
@@ -42,9 +43,15 @@ foreach step 40 45 50 55 60 65 70 75 80
   echo "k_min_v{$step} = $&k_step"
   let k_min = min(k_min, k_step)
   let delta_max = max(delta_max, delta_step)
+  let steps = steps + 1
   destroy all
 end
-echo "k_min = $&k_min"
-echo "delta_max = $&delta_max"
+* with no step simulated the starting values would pass, so nothing is printed
+if steps > 0
+  echo "k_min = $&k_min"
+  echo "delta_max = $&delta_max"
+else
+  echo "no VCTRL step was simulated, so k_min and delta_max are not printed"
+end
 .endc
 .end

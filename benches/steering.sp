@@ -48,7 +48,9 @@ let supply = v(vdd)
 set supply = "$&supply"
 set idd_max = 0
 set stack_min = 10
+set stack_points = 0
 set mirror_worst = 0
+set mirror_points = 0
 
 * law at code 4, 17 points
 * every op starts from an empty plot, so a failed one cannot leave old values behind
@@ -87,11 +89,15 @@ foreach nn 400 425 450 475 500 525 550 575 600 625 650 675 700 725 750 775 800
     if top_ref < $stack_min
       set stack_min = "$&top_ref"
     end
+    let count = $stack_points + 1
+    set stack_points = "$&count"
   end
   if fraction3 ge 0.01
     if top_control < $stack_min
       set stack_min = "$&top_control"
     end
+    let count = $stack_points + 1
+    set stack_points = "$&count"
   end
 
   * mirror output over its input, cells carrying a tenth of the tail or more
@@ -112,6 +118,8 @@ foreach nn 400 425 450 475 500 525 550 575 600 625 650 675 700 725 750 775 800
       if error > $mirror_worst
         set mirror_worst = "$&error"
       end
+      let count = $mirror_points + 1
+      set mirror_points = "$&count"
     end
     let k = k + 1
   end
@@ -119,8 +127,17 @@ end
 echo "ib0_frac_min = $ib0_min"
 echo "ib1_frac_head = $ib1_head"
 echo "idd_steering_ma = $idd_max"
-echo "top_pair_vds_min = $stack_min"
-echo "mirror_ratio_error_max = $mirror_worst"
+* a worst figure that no point reached is left out, so that its row fails
+if $stack_points > 0
+  echo "top_pair_vds_min = $stack_min"
+else
+  echo "the top pair carried 1 % of the tail at no VCTRL point, so top_pair_vds_min is not printed"
+end
+if $mirror_points > 0
+  echo "mirror_ratio_error_max = $mirror_worst"
+else
+  echo "no mirror carried a tenth of the tail at any VCTRL point, so mirror_ratio_error_max is not printed"
+end
 
 * vr2 at every code
 let level = 0.6 * $supply
