@@ -1,0 +1,7 @@
+* gain in dB of -40 + 0.5 percent - (code - 4), behind a pole at 795.8 MHz (200 ohm, 1 pF),
+* 0.9 times lower with the trim pins open, and a load of 50 + 0.4 percent + 3 (7 - code) ohm
+rload rfin 0 {50 + 0.4 * percent + 3 * (7 - code)}
+eraw raw 0 rfin 0 {0.5 * (trim_ohms > 1e9 ? 0.9 : 1) * pwr(10, (-40 + 0.5 * percent - (code - 4)) / 20)}
+rpole raw outp 200
+cpole outp 0 1p
+eoutn outn 0 outp 0 -1

@@ -1,0 +1,6 @@
+* every output at 0.5 % of the tail, so no cell qualifies for the margin, ratio or hold-off
+.param spread = 0
+.param ratio0 = 0.05 ratio1 = 0.02 ratio2 = -0.03 ratio3 = 0.01
+.param margin_a0 = 0.1 margin_b0 = 0.6 margin_a1 = 0.1 margin_b1 = 0.6
+.param margin_a2 = 0.1 margin_b2 = 0.6 margin_a3 = 0.2 margin_b3 = -0.08
+.param hold_a0 = 0.01 hold_b0 = 0.02 hold_a1 = 0.02 hold_b1 = 0.01
