@@ -360,6 +360,19 @@ proc model_bench::cell_gain {parameters cell current} {
                  [expr {[dict get $parameters cell${cell}_off_im] + $scale * (cos($phase) * $hi + sin($phase) * $hr)}]]
 }
 
+# largest less smallest gain in dB of the cells at one current
+proc model_bench::cell_gain_spread {parameters cells current} {
+    if {[llength $cells] < 2} { model_fit::fail "model bench: a gain spread needs two cells or more, not '$cells'" }
+    set gains {}
+    foreach cell $cells {
+        set size [magnitude {*}[cell_gain $parameters $cell $current]]
+        model_fit::check_numbers $size "model bench: gain of cell $cell"
+        if {$size <= 0.0} { model_fit::fail "model bench: cell $cell has no gain at $current uA" }
+        lappend gains [expr {20.0 * log10($size)}]
+    }
+    return [expr {[tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]}]
+}
+
 proc model_bench::fit_steering {rows parameters} {
     variable sweep_count
     set by_code [dict create]
@@ -703,16 +716,13 @@ proc model_bench::main {} {
     set p1db_log [run_deck $folder p1db [p1db_deck $header $netlist]]
     set p1db [single $p1db_log p1db_dbm]
 
-    set spread {}
-    foreach cell {1 2 3} {
-        lappend spread [expr {20.0 * log10([magnitude {*}[cell_gain $parameters $cell $full_ua]])}]
-    }
+    set spread [cell_gain_spread $parameters {1 2 3} $full_ua]
     puts [format "model_nf_db = %.3f" [single $output model_nf_db]]
     puts [format "transistor_nf_db = %.3f" $nf]
     puts [format "model_p1db_dbm = %.2f" [single $output model_p1db_dbm]]
     puts [format "transistor_p1db_dbm = %.2f" $p1db]
     puts [format "trim_step_vdd = %.5f" [dict get $parameters pair2_trim_step]]
-    puts [format "cell_gain_spread_db = %.3f" [expr {[tcl::mathfunc::max {*}$spread] - [tcl::mathfunc::min {*}$spread]}]]
+    puts [format "cell_gain_spread_db = %.3f" $spread]
     puts [format "gain_error_db = %.3f" $worst]
 }
 

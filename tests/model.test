@@ -288,3 +288,36 @@ test bench-fit-holdoffs-negative-sink {a sink below zero, as a wrong copy ratio 
 test bench-fit-holdoffs-never {a hold-off that never engages in the sweep is refused} {
     fit_error {model_bench::fit_holdoffs [hold_rows $cell_truth {-40.0 11.5} 0.5] $cell_truth}
 } {MODEL INPUT}
+
+# spread of the cells' gains at the full tail; with no scale a cell's gain is its offset
+proc flat_cells {gains} {
+    set parameters [dict create]
+    foreach cell {1 2 3} gain $gains {
+        lassign $gain re im
+        dict set parameters cell${cell}_scale 0.0
+        dict set parameters cell${cell}_phase_deg 0.0
+        dict set parameters cell${cell}_ispec_ua 50.0
+        dict set parameters cell${cell}_feed_ua 0.4
+        dict set parameters cell${cell}_pole_ua 0.9
+        dict set parameters cell${cell}_soften_per_ua 0.0
+        dict set parameters cell${cell}_off_re $re
+        dict set parameters cell${cell}_off_im $im
+    }
+    return $parameters
+}
+# gains of 0.5 (0.3 + 0.4j), 0.1 and 0.2: 20 log10(0.5 / 0.1) = 13.979 dB
+test bench-spread-largest-first {the largest gain first, the smallest second} {
+    format %.3f [model_bench::cell_gain_spread [flat_cells {{0.3 0.4} {0.1 0.0} {0.2 0.0}}] {1 2 3} 100.0]
+} 13.979
+test bench-spread-largest-last {the smallest gain first, the largest last} {
+    format %.3f [model_bench::cell_gain_spread [flat_cells {{0.1 0.0} {0.2 0.0} {0.0 -0.5}}] {1 2 3} 100.0]
+} 13.979
+test bench-spread-equal {equal gains have no spread} {
+    format %.3f [model_bench::cell_gain_spread [flat_cells {{0.2 0.0} {0.0 0.2} {-0.2 0.0}}] {1 2 3} 100.0]
+} 0.000
+test bench-spread-one-cell {one cell has no spread to give} {
+    fit_error {model_bench::cell_gain_spread [flat_cells {{0.2 0.0} {0.1 0.0} {0.3 0.0}}] {2} 100.0}
+} {MODEL INPUT}
+test bench-spread-dead-cell {a cell without gain is refused} {
+    fit_error {model_bench::cell_gain_spread [flat_cells {{0.2 0.0} {0.0 0.0} {0.3 0.0}}] {1 2 3} 100.0}
+} {MODEL INPUT}
