@@ -21,7 +21,7 @@ The ladder, the gain cells and the steering are drawn in Magic and placed as one
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this revision, with an empty HOME and only `../shared` beside it, started on 2026-12-20 at 10:26 UTC (17 minutes on 8 cores). Its `signoff run signoff/noon_ladder.toml` finished at 10:43 UTC and is the run from which [the datasheet](doc/datasheet.md) is generated, at the four corners of the specification. The figures of the earlier rows did not change from the previous revision's run. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of this revision, with an empty HOME and only the shared folder beside it, started on 2026-12-20 at 10:26 UTC (17 minutes on 8 cores). Its `signoff run signoff/noon_ladder.toml` finished at 10:43 UTC and is the run from which [the datasheet](doc/datasheet.md) is generated, at the four corners of the specification. The figures of the earlier rows did not change from the previous revision's run. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The program prints the code that best straightens the law. It stops with a messa
 
 The project is signed off by `signoff`, a command that this project needs on the machine and does not contain. `signoff run signoff/noon_ladder.toml` runs every bench at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot), with ten mismatch samples for the gain law and for the project's mismatch rows, and holds each figure to the locked limits in `signoff/noon_ladder.limits.toml`. `signoff/core.toml`, `signoff/ladder.toml`, `signoff/gain_cells.toml` and `signoff/steering.toml` judge the drawn blocks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason, which CI prints.
 
-The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`), a replica of cell 2 drawn 6 um wide instead of 4 um, so that the cell runs at 100 times its steering current instead of 150 (caught by the `cells_matched` row on the model's fitted cell gains, which read 2.1 dB apart at tt against 1 dB), and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
+The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`), a replica of cell 2 drawn 6 um wide instead of 4 um, so that the cell runs at 100 times its steering current instead of 150 (caught by the `cells_matched` row on the model's fitted cell gains, which read 2.1 dB apart at tt against 1 dB in `signoff sim signoff/noon_ladder.toml model --corner tt` on a copy of the project with the patch applied and `make netlist` rerun, started on 2026-12-20 at 17:10 UTC), and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
 
 Tools needed: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog 13 or later, signoff, tclsh 8.6 with tcltest and tcllib, GNU make, gnuplot, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
 
