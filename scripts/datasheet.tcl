@@ -19,25 +19,6 @@ namespace eval datasheet {
         -work    build/datasheet
     }
 
-    # what each bench simulates; a bench missing here stops the datasheet
-    variable sources {
-        ac            extracted
-        noise         extracted
-        function      schematic
-        p1db          schematic
-        trim          schematic
-        stability     schematic
-        steering      schematic
-        steering_step schematic
-        gain_cells    schematic
-        model         model
-    }
-    variable source_words {
-        extracted "extracted core"
-        schematic "schematic"
-        model     "model and schematic"
-    }
-
     variable colours {#0072b2 #009e73 #d55e00 #cc79a7 #e69f00 #56b4e9}
     variable law_points 17
     variable sweep_points 31
@@ -78,6 +59,24 @@ proc datasheet::toml_value {text where} {
     fail "$where: cannot read the value '$text'"
 }
 
+# brackets and braces opened and not closed in a line, outside strings and comments
+proc datasheet::open_brackets {text} {
+    set depth 0
+    set quoted 0
+    foreach char [split $text ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted} {
+            switch -- $char {
+                "#" { break }
+                "\[" - "\{" { incr depth }
+                "\]" - "\}" { incr depth -1 }
+            }
+        }
+    }
+    return $depth
+}
+
 # [[TABLE]] entries of a configuration and its includes, as a dict TABLE -> list of dicts
 proc datasheet::read_config {path} {
     set text [read_text $path configuration]
@@ -86,8 +85,18 @@ proc datasheet::read_config {path} {
     set entry {}
     set includes {}
     set number 0
+    set held ""
     foreach line [split $text \n] {
         incr number
+        # an array or table that runs over several lines is read as one line
+        if {$held ne ""} {
+            set line "$held [string trim [regsub {\s+#[^"]*$} $line {}]]"
+            set held ""
+        }
+        if {[open_brackets $line] > 0} {
+            set held [regsub {\s+#[^"]*$} $line {}]
+            continue
+        }
         set where "$path:$number"
         if {[regexp {^\s*(#.*)?$} $line]} { continue }
         if {[regexp {^\s*\[\[(\w+)\]\]\s*(#.*)?$} $line -> name]} {
@@ -110,6 +119,7 @@ proc datasheet::read_config {path} {
             dict set entry $key $value
         }
     }
+    if {$held ne ""} { fail "$path: a bracket opened in '$held' is never closed" }
     if {$current ne ""} { dict lappend tables $current $entry }
     foreach include $includes {
         dict for {name entries} [read_config $include] {
@@ -138,10 +148,58 @@ proc datasheet::bench_of {row} {
     return $bench
 }
 
-proc datasheet::source_of {bench} {
-    variable sources
-    if {![dict exists $sources $bench]} { fail "bench $bench has no source (model, schematic or extracted) in the generator" }
-    return [dict get $sources $bench]
+# the cells of a run folder's cells.spice as {name extracted}, from signoff's headings
+proc datasheet::run_cells {folder} {
+    set path [file join $folder cells.spice]
+    set lines [split [read_text $path "cells file"] \n]
+    if {![regexp {^\* The cells of bench \w+} [lindex $lines 0]]} { fail "$path: unknown first line '[lindex $lines 0]'" }
+    set cells {}
+    foreach line [lrange $lines 1 end] next [lrange $lines 2 end] {
+        if {[regexp {^\* (\w+), extracted by the project\s*$} $line -> name]} {
+            lappend cells [list $name 1]
+        } elseif {[regexp {^\* (\w+)\s*$} $line -> name] && [regexp -nocase "^\\.subckt $name\\s" $next]
+                  && [lsearch -exact -index 0 $cells $name] < 0} {
+            lappend cells [list $name 0]
+        }
+    }
+    if {[llength $cells] == 0} { fail "$path names no cell" }
+    return $cells
+}
+
+# what a bench simulated, as its run folders show it: the cells that signoff took from
+# an extraction, else the schematics, and the model where its run left the model's output
+proc datasheet::bench_source {signoff bench} {
+    set folders [glob -nocomplain -type d -directory [file join $signoff spec $bench] *]
+    if {[llength $folders] == 0} { fail "no run folder of bench $bench under $signoff" }
+    set sources [dict create]
+    foreach folder [lsort $folders] {
+        set extracted {}
+        foreach cell [run_cells $folder] {
+            if {[lindex $cell 1]} { lappend extracted [lindex $cell 0] }
+        }
+        set words [expr {[llength $extracted] > 0 ? "extracted [join $extracted { and }]" : "schematic"}]
+        if {[file isfile [file join $folder model.log]] && [file isfile [file join $folder params.txt]]} {
+            set words "model and $words"
+        }
+        dict lappend sources $words [file tail $folder]
+    }
+    if {[dict size $sources] > 1} {
+        set parts {}
+        dict for {words runs} $sources { lappend parts "$words in [join $runs {, }]" }
+        fail "bench $bench ran on different netlists: [join $parts {; }]"
+    }
+    return [lindex [dict keys $sources] 0]
+}
+
+proc datasheet::with_sources {signoff results} {
+    set sources [dict create]
+    set done {}
+    foreach result $results {
+        set bench [dict get $result bench]
+        if {![dict exists $sources $bench]} { dict set sources $bench [bench_source $signoff $bench] }
+        lappend done [dict replace $result source [dict get $sources $bench]]
+    }
+    return $done
 }
 
 # sign-off results
@@ -298,7 +356,7 @@ proc datasheet::results {config table values} {
         dict for {corner numbers} $found {
             dict set worst_by_corner $corner [worst $limits $numbers]
         }
-        lappend results [dict create name $name about $about bench $bench source [source_of $bench] \
+        lappend results [dict create name $name about $about bench $bench \
             limits [dict get $line limits] unit [dict get $line unit] status $status \
             worst [dict get $line worst] where [dict get $line where] by_corner $worst_by_corner \
             stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}] \
@@ -417,16 +475,81 @@ proc datasheet::printed {path name} {
     return [number $value $path]
 }
 
-# the model bench's own comparison at each corner, as its command printed it
+# the model bench's own comparison at each corner, as its command printed it, with the
+# codes and VCTRL steps of its gain_error_codeC_vSTEP lines
 proc datasheet::model_figures {signoff corners} {
     set figures [dict create]
+    set points {}
     foreach corner $corners {
         set log [file join [run_folder $signoff model $corner] command.log]
         foreach name {gain_error_db model_nf_db transistor_nf_db model_p1db_dbm transistor_p1db_dbm} {
             dict set figures $corner $name [printed $log $name]
         }
+        set codes {}
+        set steps {}
+        foreach {- code step value} [regexp -all -inline -line {^gain_error_code(\d+)_v(\w+)\s*=\s*(\S+)\s*$} [read_text $log log]] {
+            number $value $log
+            lappend codes $code
+            lappend steps $step
+        }
+        if {[llength $codes] == 0} { fail "$log prints no gain_error_codeC_vSTEP line" }
+        set found [list [lsort -integer -unique $codes] [llength [lsort -unique $steps]]]
+        if {$points ne "" && $found ne $points} { fail "$log compares other codes or steps than the first corner" }
+        set points $found
     }
+    dict set figures points $points
     return $figures
+}
+
+# a parameter file of the model bench as a dict
+proc datasheet::read_parameters {path} {
+    set parameters [dict create]
+    foreach line [data_lines $path "parameter file"] {
+        if {[llength $line] != 2} { fail "$path: cannot read '$line'" }
+        dict set parameters [lindex $line 0] [number [lindex $line 1] $path]
+    }
+    return $parameters
+}
+
+# the ladder's loss from tap 0 to tap 3 in dB, as the model bench fitted it at each corner
+proc datasheet::ladder_loss {signoff corners} {
+    set losses {}
+    foreach corner $corners {
+        set path [file join [run_folder $signoff model $corner] params.txt]
+        set parameters [read_parameters $path]
+        set sizes {}
+        foreach tap {0 3} {
+            foreach part {re im} {
+                if {![dict exists $parameters tap${tap}_$part]} { fail "$path has no tap${tap}_$part" }
+            }
+            lappend sizes [expr {hypot([dict get $parameters tap${tap}_re], [dict get $parameters tap${tap}_im])}]
+        }
+        if {[lindex $sizes 1] <= 0.0 || [lindex $sizes 0] <= 0.0} { fail "$path: a tap without gain" }
+        lappend losses [expr {20.0 * log10([lindex $sizes 0] / [lindex $sizes 1])}]
+    }
+    return $losses
+}
+
+# every value of the rows that judge one figure (function.span_db)
+proc datasheet::figure_values {config values figure} {
+    set rows {}
+    foreach row [entries $config spec] {
+        if {[dict exists $row figure] && [dict get $row figure] eq $figure} { lappend rows [dict get $row name] }
+    }
+    set found {}
+    foreach value $values {
+        if {[lindex $value 0] in $rows} { lappend found [lindex $value 2] }
+    }
+    if {[llength $found] == 0} { fail "values.csv has no value of $figure" }
+    return $found
+}
+
+# "48 to 54 dB", or "54 dB" where the ends round alike
+proc datasheet::span_words {values format unit} {
+    set low [format $format [tcl::mathfunc::min {*}$values]]
+    set high [format $format [tcl::mathfunc::max {*}$values]]
+    if {$low eq $high} { return "$low $unit" }
+    return "$low to $high $unit"
 }
 
 # noise_sweep.txt: {frequency noise_density source_gain} over the band
@@ -476,6 +599,13 @@ proc datasheet::read_s11_sweep {path} {
         if {[llength $points] != $sweep_points} { fail "$path: [llength $points] points at VCTRL $step %, expected $sweep_points" }
     }
     return $blocks
+}
+
+# the trim code that the ac bench wrote its S11 sweep at, from the file's first line
+proc datasheet::s11_code {path} {
+    set first [lindex [split [read_text $path "S11 sweep"] \n] 0]
+    if {![regexp {^#.* at code (\d+)\y} $first -> code]} { fail "$path: no code in its first line '$first'" }
+    return $code
 }
 
 # the worst S11 over every block at each frequency
@@ -627,16 +757,31 @@ proc datasheet::plot_noise {signoff corners limit work image} {
     gnuplot $work noise $image "set xrange \[470:770\]\nset xlabel 'frequency (MHz)'\nset ylabel 'noise figure (dB)'\nplot [join $plots {, }]\n"
 }
 
+# returns the VCTRL steps in % of VDD and the code of the sweeps, the same at every corner
 proc datasheet::plot_s11 {signoff corners limit work image} {
     set plots {}
+    set sweep {}
     foreach corner $corners {
-        set envelope [s11_envelope [read_s11_sweep [file join [run_folder $signoff ac $corner] s11_sweep.txt]]]
+        set path [file join [run_folder $signoff ac $corner] s11_sweep.txt]
+        set blocks [read_s11_sweep $path]
+        set found [list [lsort -real [dict keys $blocks]] [s11_code $path]]
+        if {$sweep ne "" && $found ne $sweep} { fail "$path holds other VCTRL steps or another code than the first corner" }
+        set sweep $found
+        set envelope [s11_envelope $blocks]
         set data [file join $work s11_$corner.dat]
         write_data $data [list $envelope]
         lappend plots "'$data' using (\$1/1e6):2 with lines linewidth 2 linecolor rgb '[colour $corners $corner]' title '$corner'"
     }
     lappend plots [limit_line $limit limit]
     gnuplot $work s11 $image "set xrange \[470:770\]\nset xlabel 'frequency (MHz)'\nset ylabel 'S11 (dB)'\nplot [join $plots {, }]\n"
+    return $sweep
+}
+
+# a VCTRL step in % of VDD as the datasheet names it
+proc datasheet::vctrl_words {percent} {
+    if {$percent == 0} { return VSS }
+    if {$percent == 100} { return VDD }
+    return "[format %.2f [expr {$percent / 100.0}]] VDD"
 }
 
 # document
@@ -661,12 +806,36 @@ proc datasheet::relative {from to} {
     return [file join {*}[lrepeat [llength $from] ..] {*}$to]
 }
 
-proc datasheet::document {options config results unmet pending run agc images model} {
-    variable source_words
+# the first result of a bench
+proc datasheet::source_row {results bench} {
+    foreach result $results {
+        if {[dict get $result bench] eq $bench} { return $result }
+    }
+    fail "no row of bench $bench"
+}
+
+# a list as words: "0, 4 and 7"
+proc datasheet::series {items} {
+    if {[llength $items] < 2} { return [join $items] }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# facts: span (gain span values in dB), ladder (tap 0 over tap 3 in dB at each corner),
+# s11 (VCTRL steps in % of VDD and the code of the S11 sweeps)
+proc datasheet::document {options config results unmet pending run agc images model facts} {
     lassign $run date verdict
     set corners [entries $config corner]
     set names {}
-    foreach corner $corners { lappend names [dict get $corner name] }
+    set supplies {}
+    set temperatures {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+        lappend supplies [number [dict get $corner vdd] "vdd of corner [dict get $corner name]"]
+        lappend temperatures [number [dict get $corner temp] "temp of corner [dict get $corner name]"]
+    }
+    set supply_words [span_words $supplies %.2f V]
+    set temperature_words [span_words $temperatures %.0f C]
+    lassign [dict get $facts s11] s11_steps s11_code
     set here [file dirname [dict get $options -out]]
     set agc_date [clock format [file mtime [dict get $options -agc]] -format "%Y-%m-%d %H:%M UTC" -timezone :UTC]
 
@@ -677,10 +846,10 @@ proc datasheet::document {options config results unmet pending run agc images mo
 
     append text "## Design\n\n"
     append text "noon-ladder is a single-ended variable-gain LNA for the 470 to 770 MHz front end of a one-segment ISDB-T tuner, on SKY130 1.8 V devices. "
-    append text "One control voltage steers 48 to 54 dB of gain continuously (the span over the corners in the sign-off run), and a 3-bit trim code straightens the dB law so that the tuner's AGC loop sees a constant slope.\n\n"
+    append text "One control voltage steers [span_words [dict get $facts span] %.0f dB] of gain continuously (the span of the `function` bench over the corners in the sign-off run), and a 3-bit trim code straightens the dB law so that the tuner's AGC loop sees a constant slope.\n\n"
     append text "The input drives a three-section capacitive ladder with taps T0 to T3. Each tap feeds a cascoded common-source cell, and the four cells share one load at OUT. "
     append text "A cascade of differential pairs steers one constant tail current between the gate biases of the cells. "
-    append text "As VCTRL rises the current moves from cell 0 to cell 3, and the gain falls by the 57 dB of the ladder. "
+    append text "As VCTRL rises the current moves from cell 0 to cell 3, and the gain falls by the ladder's [span_words [dict get $facts ladder] %.1f dB] from tap 0 to tap 3 (as the `model` bench fitted its taps at each corner). "
     append text "A differential pair with one gate at AC ground turns the single-ended output into the differential drive of the mixers. "
     append text "The circuit is the MOS form of the ladder LNA in \"A Digital Terrestrial Television 1-segment Tuner for Mobile Appliances\" (section 2, figure 4).\n\n"
     append text "The ladder, the gain cells and the steering are drawn in Magic and placed as one core, which is extracted whole. "
@@ -694,10 +863,10 @@ proc datasheet::document {options config results unmet pending run agc images mo
     append text "| VCTRL | input | gain control, ratiometric: 0.40 VDD (VCTRL_MIN) gives the highest gain, 0.80 VDD (VCTRL_MAX) the lowest |\n"
     append text "| TRIM2..TRIM0 | input | static law trim code, CMOS levels; open pins give code 4 |\n"
     append text "| ITAIL | input | 100 uA reference current sunk by the IP |\n"
-    append text "| VDD, VSS | supply | 1.62 to 1.98 V |\n\n"
+    append text "| VDD, VSS | supply | $supply_words |\n\n"
 
     append text "## Operating conditions\n\n"
-    append text "The IP works from 1.62 to 1.98 V and from -30 to 85 C, over 470 to 770 MHz from a 50 ohm source. "
+    append text "The IP works from $supply_words and from $temperature_words, over 470 to 770 MHz from a 50 ohm source. "
     append text "Every row of the specification is judged at the corners below.\n\n"
     append text "| Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |\n|---|---|---|---|---|---|\n"
     foreach corner $corners {
@@ -709,21 +878,21 @@ proc datasheet::document {options config results unmet pending run agc images mo
 
     append text "## Results\n\n"
     append text "Every figure below comes from the sign-off run of $date. "
-    append text "The source names what was simulated: the extracted core (its Magic extraction, with the termination, cascode bias and buffer as schematics), the schematics with estimated wire loads, or the real-number model beside the schematics. "
+    append text "The source is read from the cells file of each of the bench's run folders: a cell that signoff took from the project's extraction is named, every other cell is its schematic with estimated wire loads, and a run that left the real-number model's output also ran the model. "
     append text "Where a row has mismatch samples, each corner shows the worst sample. A blank corner is one at which the row is not judged. "
-    append text "The status is the one that signoff gave the row. Because the termination, the cascode bias and the buffer have no layout, signoff counts every bench as run on schematics, and the source column gives what each bench simulated.\n\n"
+    append text "The status is the one that signoff gave the row in its table, word for word.\n\n"
     append text "| Row | Bench | Source | Limit | [join $names { | }] | Status |\n"
     append text "|---|---|---|---|[string repeat ---| [llength $names]]---|\n"
     foreach result $results {
         set bench "`[dict get $result bench]`"
         if {[dict get $result samples] > 0} { append bench ", [dict get $result samples] samples" }
         set limit [string trim "[dict get $result limits] [dict get $result unit]"]
-        set line "| [cell [dict get $result about]] | $bench | [dict get $source_words [dict get $result source]] | $limit |"
+        set line "| [cell [dict get $result about]] | $bench | [dict get $result source] | $limit |"
         foreach name $names {
             set by_corner [dict get $result by_corner]
             append line " [expr {[dict exists $by_corner $name] ? [figure [dict get $by_corner $name]] : {}}] |"
         }
-        append text "$line [string map {" on the schematic" ""} [dict get $result status]] |\n"
+        append text "$line [dict get $result status] |\n"
     }
     append text \n
 
@@ -754,7 +923,8 @@ proc datasheet::document {options config results unmet pending run agc images mo
 
     append text "## Model against transistors\n\n"
     append text "The `model` bench fits the real-number model's parameters to block runs at each corner (the steering against VCTRL at every code, each cell's gain against its current, the ladder's taps, the buffer, the hold-offs and cell 0's gain against its T0 swing) and runs the model in Icarus beside the whole LNA's schematics. "
-    append text "The gain difference is the largest over 17 VCTRL steps at codes 0, 4 and 7 at 770 MHz, and is the row `model_agreement`. "
+    lassign [dict get $model points] model_codes model_steps
+    append text "The gain difference is the largest over $model_steps VCTRL steps at codes [series $model_codes] at 770 MHz, and is the row `model_agreement`. "
     append text "The model's noise figure takes its noise contributions from a run at 0.45 VDD and is compared at VCTRL_MIN, code 4. Its input P1dB at VCTRL_MAX comes from cell 0 turning on under the swing at T0, beside the `p1db` procedure on the schematics. "
     append text "The noise figure and P1dB are printed for comparison and gate nothing.\n\n"
     append text "| Corner | Gain difference (dB) | Noise figure, model (dB) | Noise figure, transistors (dB) | P1dB, model (dBm) | P1dB, transistors (dBm) |\n|---|---|---|---|---|---|\n"
@@ -773,13 +943,13 @@ proc datasheet::document {options config results unmet pending run agc images mo
     append text "Gain of the schematics (transistors, points) and of the real-number model (dashed) at each VCTRL step, as the `model` bench wrote them in `model_gain.txt`.\n\n"
     append text "!\[gain against VCTRL\]([relative $here [dict get $images gain]])\n\n"
     append text "### Law error after trim\n\n"
-    append text "Deviation of the gain at 770 MHz from its least-squares line in dB, with the code that the trim program chose at 25 C held at the corner, for every mismatch sample of the `trim` bench (schematics).\n\n"
+    append text "Deviation of the gain at 770 MHz from its least-squares line in dB, with the code that the trim program chose at 25 C held at the corner, for every mismatch sample of the `trim` bench ([dict get [source_row $results trim] source]).\n\n"
     append text "!\[law error after trim\]([relative $here [dict get $images law]])\n\n"
     append text "### Noise figure against frequency\n\n"
-    append text "Noise figure at VCTRL_MIN and code 4 from a 50 ohm source at 290 K, from the `noise` bench on the extracted core.\n\n"
+    append text "Noise figure at VCTRL_MIN and code 4 from a 50 ohm source at 290 K, from the `noise` bench ([dict get [source_row $results noise] source]).\n\n"
     append text "!\[noise figure against frequency\]([relative $here [dict get $images noise]])\n\n"
     append text "### S11 across the band\n\n"
-    append text "Worst S11 over every VCTRL step from 0.40 to 0.80 VDD at code 4, from the `ac` bench on the extracted core.\n\n"
+    append text "Worst S11 over the [llength $s11_steps] VCTRL steps from [vctrl_words [lindex $s11_steps 0]] to [vctrl_words [lindex $s11_steps end]] at code $s11_code, from the `ac` bench ([dict get [source_row $results ac] source]).\n\n"
     append text "!\[S11 across the band\]([relative $here [dict get $images s11]])\n\n"
 
     append text "## AGC loop\n\n"
@@ -791,12 +961,11 @@ proc datasheet::document {options config results unmet pending run agc images mo
 proc datasheet::build {options} {
     set config [read_config [dict get $options -config]]
     set config_name [file rootname [file tail [dict get $options -config]]]
-    foreach bench [entries $config bench] { source_of [dict get $bench name] }
     set signoff [dict get $options -signoff]
     set run [read_report [file join $signoff report.json] $config_name]
     set table [read_table [file join $signoff spec table.md]]
     set values [read_values [file join $signoff spec values.csv]]
-    set results [results $config $table $values]
+    set results [with_sources $signoff [results $config $table $values]]
     set pending [read_pending [dict get $options -pending]]
     set unmet [unmet $results $pending $config_name]
     set agc [read_agc [dict get $options -agc]]
@@ -812,7 +981,8 @@ proc datasheet::build {options} {
     plot_gain $signoff $corners $work [dict get $images gain]
     plot_law $signoff $corners [dict get [spec_row $config law_error] max] $work [dict get $images law]
     plot_noise $signoff $corners [dict get [spec_row $config noise_figure] max] $work [dict get $images noise]
-    plot_s11 $signoff $corners [dict get [spec_row $config s11] max] $work [dict get $images s11]
+    set facts [dict create span [figure_values $config $values function.span_db] ladder [ladder_loss $signoff $corners]]
+    dict set facts s11 [plot_s11 $signoff $corners [dict get [spec_row $config s11] max] $work [dict get $images s11]]
 
     # everything is made before the committed files are touched
     set plots [dict get $options -plots]
@@ -820,7 +990,7 @@ proc datasheet::build {options} {
     dict for {name image} $images {
         dict set placed $name [file join $plots [dict get {gain gain_vctrl.png law law_error.png noise noise_figure.png s11 s11.png} $name]]
     }
-    set text [document $options $config $results $unmet $pending $run $agc $placed [model_figures $signoff $corners]]
+    set text [document $options $config $results $unmet $pending $run $agc $placed [model_figures $signoff $corners] $facts]
     file mkdir $plots
     dict for {name image} $images {
         file copy -force $image [dict get $placed $name]
