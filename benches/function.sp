@@ -1,4 +1,4 @@
-function: the whole LNA in a transient, supply ramp, VCTRL at VSS, the law's steps and VDD
+function: the whole LNA in a transient, supply ramp, VCTRL at VSS, the law's steps, VDD and back to VSS
 .include ../spice/testbed_schematic.spice
 
 * 620 MHz tone at -30 dBm available from 50 ohm: EMF amplitude sqrt(8 x 50 ohm x P), 20 mV
@@ -14,16 +14,17 @@ rsource source rfin 50
 set num_threads=1
 
 * the supply ramps over 0.2 us with VCTRL at 0.40 VDD. VCTRL then steps to
-* VSS, to 0.50, 0.60, 0.70 and 0.80 VDD, and to VDD, with 20 ns edges, each
-* held 1 us, more than five time constants of the slowest tap. VSS is reached
-* from 0.40 VDD because cell 0 needs microseconds to recover from VDD
+* VSS, to 0.50, 0.60, 0.70 and 0.80 VDD, to VDD and from there straight back
+* to VSS, with 20 ns edges, each held 1 us, more than five time constants of
+* the slowest tap. The first VSS step, reached from 0.40 VDD, is the settled
+* reference for the last one, because cell 0 recovers slowly from VDD
 * (doc/notes/cells-holdoff-recovery.md).
 let ramp = 200e-9
 let hold = 1e-6
 let edge = 20e-9
 let period = 1 / 620e6
 let step = period / 20
-let stop = ramp + 7 * hold
+let stop = ramp + 8 * hold
 let t0_dc = 0
 
 * bias of T0 at VCTRL_MIN with the supply settled, for the first step's check
@@ -36,7 +37,7 @@ alter @vdd[pwl] = [ 0 0 $&ramp $&volts ]
 let index = 0
 let level = 0
 set wave = ( 0 0 )
-foreach fraction 0.00 0.50 0.60 0.70 0.80 1.00
+foreach fraction 0.00 0.50 0.60 0.70 0.80 1.00 0.00
   let index = index + 1
   let hold_end = ramp + index * hold
   let edge_end = hold_end + edge
@@ -52,11 +53,14 @@ let output = v(outp) - v(outn)
 let supply = -i(vdd)
 
 * each step: its last 124 periods (0.2 us) are analysed; the span runs
-* from 0.40 VDD (step 1) to 0.80 VDD (step 6)
+* from 0.40 VDD (step 1) to 0.80 VDD (step 6), and the recovery compares
+* VSS after VDD (step 8) with VSS after 0.40 VDD (step 2)
 let idd_max = 0
 let first_amplitude = 0
 let last_amplitude = 0
-foreach index 1 2 3 4 5 6 7
+let settled_amplitude = 0
+let recovered_amplitude = 0
+foreach index 1 2 3 4 5 6 7 8
   let stop_time = $&ramp + $index * $&hold
   let last = floor(stop_time / $&step) - 1
   let first = last - 124 * 20 + 1
@@ -68,19 +72,28 @@ foreach index 1 2 3 4 5 6 7
   let current = mean(supply[$&first, $&last]) * 1e3
   echo "output_amplitude_step{$index} = $&amplitude"
   echo "idd_step{$index}_ma = $&current"
-  let idd_max = max(idd_max, current)
   if $index = 1
+    let idd_max = current
     let first_amplitude = amplitude
     let t0_end = mean(v(xdut.xcore.t0)[$&first, $&last])
     echo "t0_bias_dc = $&t0_dc"
     echo "t0_bias_end_step1 = $&t0_end"
   end
+  if $index = 2
+    let settled_amplitude = amplitude
+  end
   if $index = 6
     let last_amplitude = amplitude
   end
+  if $index = 8
+    let recovered_amplitude = amplitude
+  end
+  let idd_max = max(idd_max, current)
 end
 let span = 20 * log10(first_amplitude / last_amplitude)
+let recovery_error = abs(20 * log10(recovered_amplitude / settled_amplitude))
 echo "span_db = $&span"
+echo "recovery_error_db = $&recovery_error"
 echo "idd_max_ma = $&idd_max"
 .endc
 .end

@@ -1,0 +1,3 @@
+.param recovery = 1.5
+.param last_current = 1.5
+.param current_sign = 1
