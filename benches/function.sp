@@ -55,7 +55,6 @@ let supply = -i(vdd)
 * each step: its last 124 periods (0.2 us) are analysed; the span runs
 * from 0.40 VDD (step 1) to 0.80 VDD (step 6), and the recovery compares
 * VSS after VDD (step 8) with VSS after 0.40 VDD (step 2)
-let idd_max = 0
 let first_amplitude = 0
 let last_amplitude = 0
 let settled_amplitude = 0

@@ -6,7 +6,8 @@ startup: power-up of noon_ladder with ITAIL late and with a slow supply ramp, ga
 .param trim_ohms = 1k
 
 * 620 MHz tone at -50 dBm available from 50 ohm, written as a PWL at the end of each run.
-* At -30 dBm the gain at VCTRL_MIN reads 1 dB under the AC gain, at -50 dBm 0.02 dB.
+* The tone is kept small because at -30 dBm the gain at VCTRL_MIN already reads 1 dB
+* under the AC gain (0.02 dB at -50 dBm, tt).
 vsource source 0 dc 0 ac 1
 rsource source rfin 50
 
@@ -23,7 +24,8 @@ let coarse = 10e-9
 let idd_dc = 0
 let gain_dc = 0
 
-* DC values at VCTRL_MIN
+* DC values at VCTRL_MIN. The supply current is the operating point's, the state that
+* power-up must reach, so a false operating point shows as a missed current row.
 op
 let idd_dc = -i(vdd)
 ac lin 1 620e6 620e6
@@ -33,8 +35,8 @@ echo "gain_dc_db = $&gain_dc"
 echo "idd_dc_ma = $&idd_dc_ma"
 destroy all
 
-* case 1: the supply ramps in 0.2 us and ITAIL arrives 1 us later, with a 20 ns edge;
-* case 2: the supply ramps over 10 us with ITAIL present from the start
+* case 1 ramps the supply in 0.2 us and brings ITAIL 1 us later with a 20 ns edge.
+* Case 2 ramps the supply over 10 us with ITAIL present from the start.
 foreach case 1 2
   if $case = 1
     set name = itail_late
