@@ -41,7 +41,7 @@ r3 T2 T3 1k
 r4 T3 VSS 1k
 .ends
 
-.subckt cascode_bias VBN VCAS VDD VSS
+.subckt cascode_bias VBN OUT VCAS VDD VSS
 bvcas VCAS VSS v = 1.0
 .ends
 
