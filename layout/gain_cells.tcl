@@ -15,7 +15,7 @@ set pload_leg_fingers 30
 set pdiode_fingers 2
 
 # resistors: w, l, parallel legs
-set isolation {{0.69 3.13} {0.69 9.5} {0.69 9.5} {0.69 9.5}}
+set isolation {{0.69 1} {0.69 9.5} {0.69 9.5} {0.69 9.5}}
 set load_resistor {5.73 21.7 12}
 set source_resistor {5.73 2 6}
 set diode_resistor {0.69 3.83 1}
@@ -41,6 +41,7 @@ set holdoffs {
     {HP3   pfet_01v8 2    0.5  1 HP3 HP3  VDD}
     {HP0   pfet_01v8 2    0.5  1 H0  HP3  VDD}
     {HP1   pfet_01v8 2    0.5  1 H1  HP3  VDD}
+    {GUP   pfet_01v8 0.42 8    1 G1  IB1  VDD}
     {ON3   nfet_01v8 1    0.15 1 HP3 IB3  VSS}
     {BL1   nfet_01v8 0.42 0.63 1 H0  IB1  VSS}
     {HD0   nfet_01v8 1    0.15 1 H0  H0   VSS}
@@ -49,7 +50,12 @@ set holdoffs {
     {BL2   nfet_01v8 5    0.15 2 H1  IB2  VSS}
     {HD1   nfet_01v8 1    0.15 1 H1  H1   VSS}
     {OFS1  nfet_01v8 0.42 8    1 H1  VCAS VSS}
-    {HOLD1 nfet_01v8 2    0.15 1 IB1 H1   VSS}
+    {HOLD1 nfet_01v8 0.42 8    1 IB1 H1   VSS}
+    {GH0   nfet_01v8 0.42 0.5  1 G1  H0   VSS}
+    {GB1   nfet_01v8 2    0.15 1 G1  IB1  VSS}
+    {GB2   nfet_01v8 0.42 0.5  1 G1  IB2  VSS}
+    {GT0   nfet_01v8 0.42 0.5  1 G1  T0   VSS}
+    {PRE1  nfet_01v8_lvt 5 0.5 2 VDD G1   T0}
 }
 
 # every coordinate is snapped to the 5 nm grid
@@ -812,6 +818,9 @@ foreach item [lrange $south 0 3] {
         via1 [expr {$x1 + 0.1}] [expr {$iso_y - 0.13}] [expr {$x2 - 0.1}] [expr {$iso_y + 0.13}]
         if {$net eq "T$k"} {
             rect m2 [expr {$centre - 0.25}] [expr {$iso_y - 0.16}] [expr {$centre + 0.25}] [expr {$strap_bottom + 0.5}]
+            if {[info exists track($net)]} {
+                land $net $centre [expr {$iso_y - 0.16}] 0.5
+            }
         } else {
             land $net $centre [expr {$iso_y - 0.16}] 0.5
         }

@@ -82,14 +82,14 @@ C {devices/lab_pin.sym} 1070 0 2 0 {name=l16 lab=VSS}
 T {1/150 of the six input devices} 1080 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=R_ISO0
 W=0.69
-L=3.13
+L=1
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1400 30 3 0 {name=l17 lab=T0}
 C {devices/lab_pin.sym} 1400 -30 1 0 {name=l18 lab=IB0}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l19 lab=VSS}
-T {2 kohm, 0.25 us with c_in} 1430 35 0 0 0.2 0.2 {}
+T {1.3 kohm, the last approach of t0 after m_pre1} 1430 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1750 0 0 0 {name=R_POR
 W=0.69
 L=1200
@@ -657,15 +657,15 @@ C {devices/lab_pin.sym} 2430 1200 0 0 {name=l144 lab=VCAS}
 C {devices/lab_pin.sym} 2470 1200 2 0 {name=l145 lab=VSS}
 T {about 2 ua, as ofs0} 2480 1235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M_HOLD1
-W=2
-L=0.15
+W=0.42
+L=8
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.690476 nrs=0.690476
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -674,7 +674,7 @@ C {devices/lab_pin.sym} 20 1470 1 0 {name=l146 lab=IB1}
 C {devices/lab_pin.sym} 20 1530 3 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l148 lab=H1}
 C {devices/lab_pin.sym} 20 1500 2 0 {name=l149 lab=VSS}
-T {2x the net current} 30 1535 0 0 0.2 0.2 {}
+T {1/127 of the net current, so cell 1 fades on its own tail} 30 1535 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 350 1800 0 0 {name=R_L
 W=5.73
 L=21.7
@@ -861,3 +861,117 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p231 lab=VCAS}
 C {devices/opin.sym} -400 -140 0 0 {name=p232 lab=OUT}
 C {devices/iopin.sym} -400 -100 0 0 {name=p233 lab=VDD}
 C {devices/iopin.sym} -400 -60 0 0 {name=p234 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=M_PRE1
+W=10
+L=0.5
+nf=2
+mult=1
+ad=1.45
+pd=10.58
+as=2.9
+ps=21.16
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2970 1 0 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} 20 3030 3 0 {name=l901 lab=T0}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l902 lab=G1}
+C {devices/lab_pin.sym} 20 3000 2 0 {name=l903 lab=VSS}
+T {recharges t0 after a hold, about 1 ma at first} 30 3035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3000 0 0 {name=M_GUP
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 2970 1 0 {name=l904 lab=VDD}
+C {devices/lab_pin.sym} 320 3030 3 0 {name=l905 lab=G1}
+C {devices/lab_pin.sym} 280 3000 0 0 {name=l906 lab=IB1}
+C {devices/lab_pin.sym} 320 3000 2 0 {name=l907 lab=VDD}
+T {1 to 3 ua, weaker once cell 1 is on} 330 3035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3000 0 0 {name=M_GH0
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 2970 1 0 {name=l908 lab=G1}
+C {devices/lab_pin.sym} 620 3030 3 0 {name=l909 lab=VSS}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l910 lab=H0}
+C {devices/lab_pin.sym} 620 3000 2 0 {name=l911 lab=VSS}
+T {no recharge while cell 0 is held} 630 3035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3000 0 0 {name=M_GB1
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 2970 1 0 {name=l912 lab=G1}
+C {devices/lab_pin.sym} 920 3030 3 0 {name=l913 lab=VSS}
+C {devices/lab_pin.sym} 880 3000 0 0 {name=l914 lab=IB1}
+C {devices/lab_pin.sym} 920 3000 2 0 {name=l915 lab=VSS}
+T {none in mid-law, where cell 1 is on} 930 3035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=M_GT0
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 2970 1 0 {name=l916 lab=G1}
+C {devices/lab_pin.sym} 1220 3030 3 0 {name=l917 lab=VSS}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l918 lab=T0}
+C {devices/lab_pin.sym} 1220 3000 2 0 {name=l919 lab=VSS}
+T {ends it 20 to 70 mv under the bias of t0} 1230 3035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 3000 0 0 {name=M_GB2
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 2970 1 0 {name=l922 lab=G1}
+C {devices/lab_pin.sym} 2420 3030 3 0 {name=l923 lab=VSS}
+C {devices/lab_pin.sym} 2380 3000 0 0 {name=l924 lab=IB2}
+C {devices/lab_pin.sym} 2420 3000 2 0 {name=l925 lab=VSS}
+T {none while cell 2 is on} 2430 3035 0 0 0.2 0.2 {}
