@@ -144,7 +144,7 @@ layout: netlist draw extract
 # Magic waits on its console after a script error, so stdin is closed and the GDS is checked
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $@ build/layout/$*.mag
 	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "layout of $* was not written, see build/layout/$*.log"; exit 1; }
 

@@ -41,7 +41,7 @@ set holdoffs {
     {HP3   pfet_01v8 2    0.5  1 HP3 HP3  VDD}
     {HP0   pfet_01v8 2    0.5  1 H0  HP3  VDD}
     {HP1   pfet_01v8 2    0.5  1 H1  HP3  VDD}
-    {GUP   pfet_01v8 0.42 8    1 G1  IB1  VDD}
+    {GUP   pfet_01v8 0.42 8    1 G1  VSS  VDD}
     {ON3   nfet_01v8 1    0.15 1 HP3 IB3  VSS}
     {BL1   nfet_01v8 0.42 0.63 1 H0  IB1  VSS}
     {HD0   nfet_01v8 1    0.15 1 H0  H0   VSS}
@@ -52,9 +52,9 @@ set holdoffs {
     {OFS1  nfet_01v8 0.42 8    1 H1  VCAS VSS}
     {HOLD1 nfet_01v8 0.42 8    1 IB1 H1   VSS}
     {GH0   nfet_01v8 0.42 0.5  1 G1  H0   VSS}
-    {GB1   nfet_01v8 2    0.15 1 G1  IB1  VSS}
+    {GB1   nfet_01v8 0.42 0.15 1 G1  IB1  VSS}
     {GB2   nfet_01v8 0.42 0.5  1 G1  IB2  VSS}
-    {GT0   nfet_01v8 0.42 0.5  1 G1  T0   VSS}
+    {GT0   nfet_01v8 0.42 1    1 G1  T0   VSS}
     {PRE1  nfet_01v8_lvt 5 0.5 2 VDD G1   T0}
 }
 
@@ -602,6 +602,12 @@ foreach holdoff $holdoffs {
         }
     }
 }
+# a gate on VSS takes a VSS track, tied to the east VSS bar in metal4
+foreach holdoff $holdoffs {
+    if {[lindex $holdoff 6] eq "VSS" && [lsearch $nets VSS] < 0} {
+        lappend nets VSS
+    }
+}
 set track_width 0.5
 set track_pitch 1.1
 set track_floor [expr {$device_top + 1.2}]
@@ -909,6 +915,11 @@ foreach net $nets {
     set xs [lsort -real $reach($net)]
     set x2 [expr {[string match IB* $net] ? $east_edge : [lindex $xs end] + 0.5}]
     lassign $track($net) y1 y2
+    if {$net eq "VSS"} {
+        set x2 [expr {$row_east + 2.5}]
+        set middle [expr {($y1 + $y2) / 2}]
+        rect via3 [expr {$row_east + 1.8}] [expr {$middle - 0.2}] [expr {$row_east + 2.2}] [expr {$middle + 0.2}]
+    }
     rect m3 [expr {[lindex $xs 0] - 0.5}] $y1 $x2 $y2
 }
 

@@ -896,9 +896,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 2970 1 0 {name=l904 lab=VDD}
 C {devices/lab_pin.sym} 320 3030 3 0 {name=l905 lab=G1}
-C {devices/lab_pin.sym} 280 3000 0 0 {name=l906 lab=IB1}
+C {devices/lab_pin.sym} 280 3000 0 0 {name=l906 lab=VSS}
 C {devices/lab_pin.sym} 320 3000 2 0 {name=l907 lab=VDD}
-T {1 to 3 ua, weaker once cell 1 is on} 330 3035 0 0 0.2 0.2 {}
+T {1 to 3 ua} 330 3035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 3000 0 0 {name=M_GH0
 W=0.42
 L=0.5
@@ -919,15 +919,15 @@ C {devices/lab_pin.sym} 580 3000 0 0 {name=l910 lab=H0}
 C {devices/lab_pin.sym} 620 3000 2 0 {name=l911 lab=VSS}
 T {no recharge while cell 0 is held} 630 3035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 3000 0 0 {name=M_GB1
-W=2
+W=0.42
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.690476 nrs=0.690476
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -939,7 +939,7 @@ C {devices/lab_pin.sym} 920 3000 2 0 {name=l915 lab=VSS}
 T {none in mid-law, where cell 1 is on} 930 3035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=M_GT0
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 ad=0.1218
