@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 LVS_NETLISTS := $(patsubst xschem/%.sch,$(LVS_DIR)/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-BENCHES := ac noise p1db function trim model stability steering steering_step gain_cells law_fine startup
+BENCHES := ac noise p1db function trim model stability steering steering_step gain_cells cascode_off law_fine startup
 
 # CORNER=tt, or a process with TEMP: ss with -30 is ss_cold, ss with 85 is ss_hot, ff is ff_hot
 CORNER_NAME := $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNER),\
