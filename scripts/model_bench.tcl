@@ -12,6 +12,7 @@ namespace eval model_bench {
     variable sweep_step 0.01
     variable sweep_count 49
     variable full_ua 100.0
+    variable held_ua {1.0 0.1}
     variable cell_currents {0.5 2 5 12 25 50 80 110}
     variable partners {1 0 1 2}
     variable compression_amplitudes {0.1 0.2 0.3 0.4 0.5 0.6 0.65 0.7 0.75 0.8 0.9 1.0}
@@ -196,15 +197,16 @@ set num_threads=1
             append text "destroy all\n"
         }
     }
-    # hold-offs: 1 uA in the held cell while the tail moves between the engaging cell 3
-    # and the blocking cell
+    # hold-offs: 1 uA in cell 0, or 0.1 uA in cell 1, whose hold-off takes 0.2 uA at
+    # most, while the tail moves between the engaging cell 3 and the blocking cell
+    variable held_ua
     foreach {cell blocking amounts} {0 1 {50 60 65 70 72 74 76 78 80 85 90} 1 2 {1 2 3 4 5 6 7 8 10 12 16}} {
         foreach index {0 1 2 3} {
             append text "alterparam drive$index = [expr {$index == $cell ? 1 : 0}]\n"
         }
         foreach amount $amounts {
             set currents {0 0 0 0}
-            lset currents $cell 1
+            lset currents $cell [lindex $held_ua $cell]
             lset currents $blocking $amount
             lset currents 3 [expr {$full_ua - $amount}]
             append text [set_currents $currents]
@@ -512,13 +514,15 @@ proc model_bench::fit_cells {rows buffers parameters} {
 }
 
 # the current left in a cell whose gain is the given magnitude, by bisection on the
-# fitted cell. Where the hold-off takes half the cell's 1 uA, between two points of the
-# sweep, engage IB3 - block IBx - sink = 0.5 uA / gain gives a first sink; the share taken
-# at every point then gives the sink within 10 uA of it and the softness of the knee, by
-# least squares on a grid
+# fitted cell. Where the hold-off takes half the cell's held current, between two points
+# of the sweep, engage IB3 - block IBx - sink = half of it / gain gives a first sink; the
+# share taken at every point then gives the sink within 10 uA of it and the softness of
+# the knee, by least squares on a grid
 proc model_bench::fit_holdoffs {rows parameters} {
     variable full_ua
+    variable held_ua
     foreach cell {0 1} {
+        set held [lindex $held_ua $cell]
         set engage [dict get $parameters holdoff${cell}_engage]
         set block [dict get $parameters holdoff${cell}_block]
         set gain [dict get $parameters holdoff${cell}_gain]
@@ -529,17 +533,17 @@ proc model_bench::fit_holdoffs {rows parameters} {
             if {$index != $cell} { continue }
             set target [magnitude $re $im]
             set low 0.0
-            set high 1.0
+            set high $held
             for {set step 0} {$step < 40} {incr step} {
                 set middle [expr {0.5 * ($low + $high)}]
                 if {[magnitude {*}[cell_gain $parameters $cell $middle]] < $target} { set low $middle } else { set high $middle }
             }
-            set taken [expr {1.0 - 0.5 * ($low + $high)}]
+            set taken [expr {1.0 - 0.5 * ($low + $high) / $held}]
             if {[llength $points] > 0 && $first eq ""} {
                 lassign [lindex $points end] last_amount last_taken
                 if {($last_taken - 0.5) * ($taken - 0.5) <= 0.0 && $last_taken != $taken} {
                     set crossing [expr {$last_amount + ($amount - $last_amount) * (0.5 - $last_taken) / ($taken - $last_taken)}]
-                    set first [expr {$engage * ($full_ua - $crossing) - $block * $crossing - 0.5 / $gain}]
+                    set first [expr {$engage * ($full_ua - $crossing) - $block * $crossing - 0.5 * $held / $gain}]
                 }
             }
             lappend points [list $amount $taken]
@@ -555,7 +559,7 @@ proc model_bench::fit_holdoffs {rows parameters} {
                     lassign $point amount taken
                     set net [expr {$engage * ($full_ua - $amount) - $block * $amount - $sink}]
                     set hold [expr {$gain * [softplus $net $knee]}]
-                    set error [expr {$error + pow(min(1.0, $hold) - $taken, 2)}]
+                    set error [expr {$error + pow(min(1.0, $hold / $held) - $taken, 2)}]
                 }
                 if {$best eq "" || $error < [lindex $best 0]} { set best [list $error $sink $knee $i] }
             }
@@ -664,11 +668,12 @@ proc model_bench::main {} {
     set supply [environment SIGNOFF_VDD]
 
     # the hold-offs' device ratios in gain_cells: a copy of IB3 against a copy of IB1
-    # (cell 0) or IB2 (cell 1), into a hold device 16 or 2 times the net current
-    # (doc/notes/cells-holdoff-share.md); their sinks and knees are fitted below
+    # (cell 0) or IB2 (cell 1), into a hold device 16 times the net current (cell 0) or
+    # 0.42/8 against the 1/0.15 diode (cell 1; doc/notes/cells-holdoff-cliff.md); their
+    # sinks and knees are fitted below
     set parameters [dict create vdd $supply \
         holdoff0_engage 0.25 holdoff0_block 0.025 holdoff0_gain 16.0 \
-        holdoff1_engage 0.25 holdoff1_block 2.5 holdoff1_gain 2.0]
+        holdoff1_engage 0.25 holdoff1_block 2.5 holdoff1_gain 0.007875]
     set steering_log [run_deck $folder steering [steering_deck $header $netlist $supply]]
     lassign [fit_steering [records $steering_log steering 6] $parameters] parameters steering
     set cells_log [run_deck $folder cells [cells_deck $header $netlist]]

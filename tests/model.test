@@ -252,14 +252,15 @@ set cell_truth {cell0_scale 0.17 cell0_phase_deg -46 cell0_ispec_ua 100 cell0_fe
     cell1_scale 0.18 cell1_phase_deg -46 cell1_ispec_ua 50 cell1_feed_ua 0.4 cell1_pole_ua 0.9
     cell1_soften_per_ua 0.002 cell1_off_re 0.001 cell1_off_im 0.002
     holdoff0_engage 0.25 holdoff0_block 0.025 holdoff0_gain 16.0
-    holdoff1_engage 0.25 holdoff1_block 2.5 holdoff1_gain 2.0}
+    holdoff1_engage 0.25 holdoff1_block 2.5 holdoff1_gain 0.007875}
 proc hold_rows {parameters sinks knee} {
     set rows {}
     foreach {cell blocking amounts} {0 1 {50 60 65 70 72 74 76 78 80 85 90} 1 2 {1 2 3 4 5 6 7 8 10 12 16}} {
+        set held [lindex $model_bench::held_ua $cell]
         foreach amount $amounts {
             set net [expr {[dict get $parameters holdoff${cell}_engage] * (100.0 - $amount) \
                 - [dict get $parameters holdoff${cell}_block] * $amount - [lindex $sinks $cell]}]
-            set left [expr {max(0.0, 1.0 - [dict get $parameters holdoff${cell}_gain] * [model_bench::softplus $net $knee])}]
+            set left [expr {max(0.0, $held - [dict get $parameters holdoff${cell}_gain] * [model_bench::softplus $net $knee])}]
             lappend rows [list $cell $amount {*}[model_bench::cell_gain $parameters $cell $left]]
         }
     }
@@ -279,8 +280,8 @@ test bench-fit-holdoffs-negative-sink {a sink below zero, as a wrong copy ratio 
     set fitted [model_bench::fit_holdoffs [hold_rows $cell_truth {6.0 -3.0} 0.5] $cell_truth]
     set worst 0.0
     foreach amount {1 2 3 4 5 6 7 8 10 12 16} {
-        set truth [expr {2.0 * [model_bench::softplus [expr {0.25 * (100.0 - $amount) - 2.5 * $amount + 3.0}] 0.5]}]
-        set fit [expr {2.0 * [model_bench::softplus [expr {0.25 * (100.0 - $amount) - 2.5 * $amount - [dict get $fitted holdoff1_sink_ua]}] [dict get $fitted holdoff1_knee_ua]]}]
+        set truth [expr {0.007875 * [model_bench::softplus [expr {0.25 * (100.0 - $amount) - 2.5 * $amount + 3.0}] 0.5] / 0.1}]
+        set fit [expr {0.007875 * [model_bench::softplus [expr {0.25 * (100.0 - $amount) - 2.5 * $amount - [dict get $fitted holdoff1_sink_ua]}] [dict get $fitted holdoff1_knee_ua]] / 0.1}]
         set worst [expr {max($worst, abs(min(1.0, $fit) - min(1.0, $truth)))}]
     }
     list [expr {[dict get $fitted holdoff1_sink_ua] < 0.0}] [expr {$worst < 0.02}]
