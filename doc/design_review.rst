@@ -5,8 +5,10 @@ The plan was reviewed before design by reading it against the specification,
 with hand arithmetic and small behavioural calculations and no circuit
 simulation. Each fault that could be shown with a failing case is kept below,
 with the fix that the design carries and the bench or run that covers it.
-Rows 15 to 17 come from a second reading of the plan. No limit was eased for
-any of them.
+Rows 15 to 17 come from a second reading of the plan. Rows 31 to 47 come from
+a review of the drawn core, the model and the benches, which probed single
+corners on the schematic and the extracted core. No limit was eased for any
+of them.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +278,147 @@ any of them.
      - moderate
      - The tone is -30 dBm (20 mV of EMF) and the comment says so.
      - ``function`` at every corner.
+   * - 31
+     - Off cascodes conduct when OUT sits low. VCAS was fixed by its replica at
+       1.27 to 1.31 V; with OUT at 0.48 to 0.60 V (ss_cold with mismatch in the
+       pfet load's bias, ss at 1.62 V and 85 C with resistors high) a held-off
+       cell's cascode, whose source rises to OUT, came within 0.1 V of
+       threshold, and tap-0 signal reached OUT through the input device's Cgd:
+       -25.6 dB at VCTRL_MAX at that crossing.
+     - serious
+     - The cascode bias clamps VCAS against OUT's DC level: a small off cascode
+       on VCAS and a filtered OUT sets VCAS where it carries 83 nA/um, 0.20 to
+       0.25 V under threshold, through a sink limited to 150 uA
+       (doc/notes/cascode-bias-off-cascodes.md). The note that blamed pair 3's
+       width is corrected.
+     - ``cascode_off`` holds the off cascodes' overdrive at VCTRL_MAX and VDD
+       at -0.15 V or lower at every corner (-0.24 V at worst);
+       gain_min_770_mismatch on the extracted core (-29.8 dB at worst); the
+       crossed corners (doc/notes/crossed-corners.md).
+   * - 32
+     - Cell 1's hold-off switched on between 0.795 and 0.800 VDD at ss_hot,
+       where cell 1 still carried about 1 % of the tail: the gain fell 2.98 dB
+       in one 0.005 VDD step and then rose 0.12 dB.
+     - serious
+     - Cell 1's hold device is 1/127 of its net current (0.2 uA at most), so
+       cell 1 fades on its own steering tail and the hold-off completes only
+       beyond about 0.05 % of the tail. The share row forbids an earlier
+       engagement at the hot corners (doc/notes/cells-holdoff-cliff.md).
+     - ``law_fine`` at every corner: the steepest fall over 0.01 VDD is 1.56 to
+       1.92 times the mean (limit 2). Its rise row reads 0.103 dB at tt and
+       0.135 dB at ss_cold against 0.1 dB, from the steering's tail and head,
+       and stands in ``signoff/pending`` with three attempts.
+   * - 33
+     - After VCTRL rests at VDD, a step to VSS left the supply at 15.0 mA and
+       the gain 5.8 dB low at the end of a 1 us hold, because T0 must be
+       recharged through C_IN by IB0 alone.
+     - serious
+     - M_PRE1 recharges T0 from VDD while cell 0 is not held, cells 1 and 2
+       carry nothing and T0 is still under its bias; R_ISO0 is 1.3 kohm
+       (doc/notes/cells-holdoff-recovery.md).
+     - ``function`` steps from VDD straight to VSS; recovery_error_db is 0.12
+       to 0.56 dB against 1 dB, and the supply row covers every step.
+   * - 34
+     - Power-up had been run with ITAIL present before VDD and a 0.2 us ramp
+       only.
+     - moderate
+     - None needed beyond the cascode bias's start-up, which the new clamp
+       first broke (its first version held VCAS low while OUT sat low at power-up).
+     - ``startup`` at every corner: ITAIL 1 us after a fast ramp, and a 10 us
+       ramp; the gain 2 us later is within 0.09 dB of its DC value and the
+       supply current within 0.8 %.
+   * - 35
+     - The gain cells' 16.5 mA returns to VSS through single via4 cuts and a
+       1.6 um metal4 strap, about 21 ohm and 0.35 V.
+     - serious
+     - Left to the redraw of the core.
+     - Not yet covered; the supply table of ``layout/README.md`` comes with the
+       redraw.
+   * - 36
+     - Replicas sit 42 to 81 um from their cells' centroids.
+     - moderate
+     - Left to the redraw of the core.
+     - The cell ratio rows with ten samples, with the redraw.
+   * - 37
+     - 264 fF from D0 to OUT (113 fF for the other cells) in the extracted core
+       bypasses an off cell's cascode.
+     - moderate
+     - Left to the redraw of the core.
+     - The extracted figure in ``layout/README.md`` and gain_min_770 on the
+       extracted core.
+   * - 38
+     - VCAS reaches cell 0's cascodes through 37 to 45 ohm of metal2 from its
+       decoupling.
+     - moderate
+     - Left to the redraw of the core; the decoupling is now 40 pF.
+     - gain_min_770 on the extracted core.
+   * - 39
+     - The block layout scripts have grown into placement and routing programs
+       (1368 and 1152 lines).
+     - moderate
+     - Left to the redraw of the core. This revision only extends the gain
+       cells' hold-off table.
+     - DRC and LVS in each block's own configuration.
+   * - 40
+     - The ladder's series and shunt centroids coincide in x only, and 54
+       dummies sit on tap nets.
+     - moderate
+     - Left to the redraw of the core.
+     - The ladder's own row on the extracted ladder.
+   * - 41
+     - ``make model`` succeeded when a run failed: a bare ``wait`` and a grep
+       for the row line, which every status prints.
+     - moderate
+     - The target waits on each run and ``scripts/sim_log.tcl`` fails on a
+       failed run, a missed row, an unparsed line or a missing row.
+     - ``tests/sim_log.test`` on real logs of a passing, a missed, a failed and
+       a cut run.
+   * - 42
+     - S11, P1dB, the span and supply current of ``function``, Rollett K and
+       Delta, and the model's cell gain spread had no known-answer test.
+     - moderate
+     - Each deck runs in plain ngspice with known circuits in place of its
+       includes (``tests/known_deck.tcl``).
+     - ``tests/decks.test``, ``tests/function.test``, ``tests/law_fine.test``,
+       ``tests/startup.test``, ``tests/cascode_off.test`` and
+       ``tests/model.test``, each with unequal values in both orders where a
+       worst is taken.
+   * - 43
+     - ``top_pair_vds_min``, the cells' saturation margin and
+       ``holdoff_share_max`` started at a passing value and were printed when
+       nothing qualified.
+     - moderate
+     - Each tracker counts what qualified and prints no figure, only a message,
+       when nothing did, so its row fails.
+     - The empty cases in ``tests/decks.test``.
+   * - 44
+     - The datasheet wrote fixed figures as results, mapped sources from a
+       fixed table and dropped signoff's status.
+     - moderate
+     - Every figure, source and status is read from the run.
+     - ``make datasheet`` in CI and ``tests/datasheet.test``.
+   * - 45
+     - S11 and the gain at VCTRL_MAX were judged from 0.40 to 0.80 VDD only,
+       while the AGC integrator rests at VSS or VDD.
+     - moderate
+     - ``ac`` sweeps VSS, 0.40 to 0.95 VDD and VDD; gain_min_770_db is the
+       highest gain from 0.80 VDD to VDD.
+     - ``ac`` at every corner.
+   * - 46
+     - With R_T at 50 ohm, cell 0's input conductance and the coil's loss left
+       the input's real part near 40 to 44 ohm, so every term after the
+       termination carried about 4.5 to 5 rather than 4.
+     - serious
+     - R_T is 58 ohm (the input presents 50 ohm at VCTRL_MIN at tt on the
+       extracted core) and the coil is 16 nH (doc/notes/noise-figure-ss-hot.md).
+     - ``noise`` on the extracted core: 5.98 dB at ss_hot, 5.89 at ff_hot, 4.65
+       at tt, 3.79 at ss_cold; S11 -11.47 dB at worst, and with the coil 10 %
+       either way outside CI.
+   * - 47
+     - With the noise demand met, the law cannot reach 2 dB in this topology:
+       the head sits on a logistic's foot, the widths follow kT/q, and three
+       tester gains see neither end; mismatch adds to it.
+     - serious
+     - The row is held out of reach in the lock with its three attempts,
+       measured and printed with its best figure (doc/notes/law-calculation.md).
+     - ``trim`` at four corners, ten samples: 2.36 to 3.64 dB after trim.

@@ -1,8 +1,8 @@
 # noon-ladder
 
-noon-ladder is a single-ended variable-gain LNA for the 470 to 770 MHz front end of a one-segment ISDB-T tuner, on SKY130 1.8 V devices. It steers 48 to 54 dB of gain continuously from one control voltage (the span over the corners), and its dB law is trimmed by a 3-bit code so that the tuner's AGC loop sees a constant slope.
+noon-ladder is a single-ended variable-gain LNA for the 470 to 770 MHz front end of a one-segment ISDB-T tuner, on SKY130 1.8 V devices. It steers 47 to 54 dB of gain continuously from one control voltage (the span over the corners), and its dB law is trimmed by a 3-bit code so that the tuner's AGC loop sees a constant slope.
 
-The input drives a three-section capacitive ladder. Four cascoded common-source cells, one on each tap, share one load at OUT, and a cascade of differential pairs steers one constant tail current between their gate biases. As VCTRL rises the current moves from the cell on tap 0 to the cell on tap 3, so the gain falls by the ladder's 57 dB. Two stacked pairs at the head hand cell 0 over to cell 1, a small boost pair adds 9 % of the tail to cell 0 near maximum gain, and pairs 2 and 3 see VCTRL through a resistive attenuator of 0.64, which widens their transitions so the law has no plateaus. The hold-offs of cells 0 and 1 keep their gates near VSS once later cells carry the tail, so tap-0 signal does not leak to the output at low gain. A differential pair with one gate at AC ground turns the single-ended output into the differential drive of the mixers. The circuit is the MOS form of the ladder LNA in "A Digital Terrestrial Television 1-segment Tuner for Mobile Appliances" (section 2, figure 4).
+The input drives a three-section capacitive ladder. Four cascoded common-source cells, one on each tap, share one load at OUT, and a cascade of differential pairs steers one constant tail current between their gate biases. As VCTRL rises the current moves from the cell on tap 0 to the cell on tap 3, so the gain falls by the ladder's 57 dB. Two stacked pairs at the head hand cell 0 over to cell 1, a small boost pair adds 9 % of the tail to cell 0 near maximum gain, and pairs 2 and 3 see VCTRL through a resistive attenuator of 0.64, which widens their transitions so the law has no plateaus. The hold-off of cell 0 keeps its gate near VSS once later cells carry the tail, so tap-0 signal does not leak to the output at low gain, and a recharge path brings T0 back to its bias when VCTRL jumps from VDD to the head. Cell 1 fades on its own steering tail, with a weak hold-off beyond VCTRL_MAX. The cascode bias clamps VCAS against OUT's DC level, so the cascode of an off cell stays under its threshold wherever OUT sits. A differential pair with one gate at AC ground turns the single-ended output into the differential drive of the mixers. The circuit is the MOS form of the ladder LNA in "A Digital Terrestrial Television 1-segment Tuner for Mobile Appliances" (section 2, figure 4).
 
 ```
  RFIN --+-- C_IN -- T0 -- CS1 -- T1 -- CS2 -- T2 -- CS3 -- T3
@@ -78,14 +78,14 @@ Leaf cells are xschem schematics in `xschem/`, netlisted into `build/netlist/` (
 
 | Block | Contents | Drawn |
 |---|---|---|
-| termination | 50 ohm of res_high_po in eight parallel legs | no |
+| termination | 58 ohm of res_high_po in eight parallel legs: cell 0's input conductance and the coil's loss already load the pin, so the input presents 50 ohm at VCTRL_MIN at tt | no |
 | ladder | C_IN of 80 pF as ten plates, and three series-shunt sections of 8 um cap_mim_m3_1 units (steps of 16.3, 22.2 and 19.0 dB) | yes |
-| gain_cells | four cascoded nfet_01v8 cells (cell 0 of 1404 um, cells 1 to 3 of 600 um), 1/150 replicas, R_ISO, difference-gated hold-offs on cells 0 and 1, a power-on path that charges C_IN through cell 0, R_L of 110 ohm beside a pfet_01v8_lvt load | yes |
+| gain_cells | four cascoded nfet_01v8 cells (cell 0 of 1404 um, cells 1 to 3 of 600 um), 1/150 replicas, R_ISO, a difference-gated hold-off on cell 0 and a weak one on cell 1, a power-on path that charges C_IN through cell 0, a path that recharges T0 from VDD after a hold, R_L of 110 ohm beside a pfet_01v8_lvt load | yes |
 | steering | reference diode and a low-voltage tail, two stacked head pairs, a boost pair, pairs 2 and 3 behind a 0.64 attenuator, pfet_01v8 output mirrors with lvt follower level shifts, a 250-unit res_high_po divider, the trim tree and weak pulls | yes |
 | core | the ladder, the gain cells and the steering, placed and wired (`spice/core.spice`, `layout/core.tcl`) | yes |
-| cascode_bias | diode-connected cell replica that sets VCAS, decoupled by a MIM | no |
+| cascode_bias | diode-connected cell replica that sets VCAS, a clamp that holds VCAS about 0.2 V under an off cascode's threshold above OUT's DC level, 40 pF of decoupling | no |
 | buffer | resistively loaded nfet pair (480 um) with C_B coupling, 4.0 mA tail from VBN | no |
-| noon_ladder | the core, the undrawn blocks and the 18 nH input coil of Q 15 (`spice/noon_ladder.spice`) | |
+| noon_ladder | the core, the undrawn blocks and the 16 nH input coil of Q 15 (`spice/noon_ladder.spice`) | |
 
 The external coil resonates the input capacitance near 600 MHz. The mixer-input fixture (`spice/mixer_input.spice`) presents two nfet transconductor pairs, as the I and Q mixers will.
 
@@ -94,7 +94,7 @@ The external coil resonates the input capacitance near 600 MHz. The mixer-input 
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists every leaf cell and the core |
-| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, law calculation, trim bench parsing, finger merge, model fits, the model's Icarus testbench, AGC result parsing and the AGC loop on the model's hand-written parameters, datasheet inputs); the last line reads `N passed, N failed` |
+| `make test` | the project's own tests (trim program, noise-figure arithmetic with its ngspice known answer, known-answer runs of the figures that the benches compute, each deck in plain ngspice on known circuits, law calculation, trim bench parsing, finger merge, model fits, the model's Icarus testbench, the check of `make model`'s logs, AGC result parsing and the AGC loop on the model's hand-written parameters, datasheet inputs); the last line reads `N passed, N failed` |
 | `make draw` | draws the ladder, the steering, the gain cells and the core into `build/layout/` |
 | `make extract` | extracts the core and joins the fingers of its transistors (`build/extracted/core_merged.spice`) |
 | `make layout` | draws, extracts and signs off every drawn block with its own configuration (DRC, LVS, extraction, its row) |

@@ -32,22 +32,24 @@ The steering works at every crossing. The top pair keeps 0.23 V or more (sf_cold
 
 ## Whole LNA and gain cells
 
-| crossing | gain at VCTRL_MIN, 470 / 770 MHz (dB) | gain at VCTRL_MAX, 770 MHz (dB) | worst S11 (dB) | least input margin (V) | worst cell ratio | largest hold-off share |
-|---|---|---|---|---|---|---|
-| ss_cold_low | 23.59 / 21.99 | -34.26 | -12.34 | 0.193 | 1.1 | 3.13e-09 |
-| ff_hot_lowv | 18.14 / 16.94 | -33.55 | -12.63 | 0.209 | 1.26 | 0.0097 |
-| ff_cold_high | 28.23 / 26.70 | -28.76 | -13.34 | 0.215 | 1.04 | 2.84e-08 |
-| ss_hot_high | 20.12 / 16.82 | -25.43 | -13.48 | 0.205 | 1.08 | 0.00332 |
-| tt_high | 26.05 / 24.00 | -30.70 | -13.49 | 0.201 | 1.07 | 2.96e-06 |
-| tt_low | 22.22 / 20.79 | -34.24 | -12.46 | 0.212 | 1.08 | 2.98e-06 |
-| sf_25 | 24.52 / 22.96 | -32.09 | -13.22 | 0.2 | 0.912 | 8.47e-06 |
-| fs_25 | 24.19 / 22.29 | -32.65 | -13.30 | 0.213 | 1.17 | 1.08e-06 |
-| sf_cold | 25.53 / 23.98 | -31.43 | -13.22 | 0.176 | 0.879 | 3.49e-08 |
-| fs_hot | 22.80 / 20.76 | -33.21 | -13.28 | 0.234 | 1.62e-05 | 1 |
+Rerun after the cascode clamp, the 58 ohm termination, the 16 nH coil and the new gain cells of this revision. The whole-LNA `ac` bench now runs on the extracted core, as in CI (without `--schematic`), and sweeps VCTRL from VSS to VDD; the gain cells and the off cascodes run on the schematic (`gain_cells`, `cascode_off`).
 
-These runs were made on the schematic netlists after the attenuator of pairs 2 and 3 went to 0.64 and the hold-offs of cells 2 and 3 were removed, with the coil at 20 nH. An earlier run with the 0.56 attenuator also missed the gain at VCTRL_MAX at ff_hot_lowv (-27.10 dB) and the hold-off share there (5.4 %); both are met now. Two crossings still miss a row:
+| crossing | gain at VCTRL_MIN, 470 / 770 MHz (dB) | highest gain from 0.80 VDD to VDD, 770 MHz (dB) | worst S11 (dB) | least input margin (V) | worst cell ratio | largest hold-off share | off cascode overdrive (V) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low | 23.46 / 21.44 | -33.36 | -11.90 | 0.193 | 1.10 | 3.1e-09 | -0.276 |
+| ss_hot_high | 23.26 / 20.45 | -27.93 | -11.26 | 0.084 | 1.07 | 0.088 | -0.236 |
+| ff_hot_lowv | 18.38 / 16.69 | -31.01 | -11.95 | 0.203 | 1.25 | 0.0082 | -0.447 |
+| ff_cold_high | 28.36 / 26.27 | -29.25 | -11.18 | 0.215 | 1.04 | 2.8e-08 | -0.315 |
+| tt_high | 25.76 / 23.22 | -29.57 | -11.29 | 0.200 | 1.07 | 3.0e-06 | -0.229 |
+| tt_low | 22.18 / 20.30 | -34.04 | -11.92 | 0.212 | 1.08 | 3.0e-06 | -0.244 |
+| sf_25 | 24.37 / 22.30 | -31.73 | -11.99 | 0.200 | 0.912 | 8.5e-06 | -0.290 |
+| fs_25 | 24.09 / 21.70 | -31.67 | -12.05 | 0.210 | 1.17 | 1.1e-06 | -0.445 |
+| sf_cold | 25.42 / 23.38 | -30.64 | -12.08 | 0.176 | 0.879 | 3.5e-08 | -0.303 |
+| fs_hot | 22.84 / 20.41 | -27.51 | -11.94 | 0.207 | 3.4e-05 | 1.0 | -0.517 |
 
-- **ss_hot_high**: the gain at VCTRL_MAX reads -25.43 dB against the specification's -27 dB. The hot corner widens the pairs by about 1.36, so pair 3 still leaves cell 2 several percent of the tail at VCTRL_MAX, and its tap is 19 dB above tap 3. The high resistors then add the 4 to 5 dB of load gain that the locked hot corner (resistors low) does not have. The mend is narrower pairs 2 and 3 at the hot end, either a pair whose width is set by a resistor ratio rather than kT/q, or VR3 about 0.01 VDD lower together with a larger attenuator gain, and it changes the law. It is not made in this revision, and the case stands in `signoff/pending`.
-- **fs_hot**: with fast pfets at 85 C and 1.98 V, the output mirrors of IB0 and IB1 leak about 1 uA (1 % of the tail) when their pairs carry nothing, because the follower holds a mirror's gate only about 0.45 V below VDD. The cell 0 hold-off sinks all of IB0 from 0.625 VDD up and the cell 1 hold-off all of IB1 at VCTRL_MAX, as they must for the gain at VCTRL_MAX (-33.21 dB there), but the hold-off row counts such a cell as one that still carries 1 % of the tail, so it reads 1.0 against 0.05. The mend is a weak pull-up on each mirror gate, or a follower of nfet_01v8 whose larger shift turns the mirror fully off. It stands in `signoff/pending`.
+The gain at VCTRL_MAX at ss_hot_high, which read -25.43 dB before the clamp, now reads -27.93 dB. The cell ratios at ff_hot_lowv (1.25), sf_cold (0.879) and fs_hot (3.4e-05, where cell 1 is held) are outside 0.9 to 1.1, as in the earlier run; the locked-corner rows judge the ratio at their four corners only. Two crossings miss a row and stand in `signoff/pending`:
 
-The other crossings meet every row that their benches print. S11 is -12.3 dB or better everywhere, the gain at VCTRL_MIN is 16.8 dB or more, and every input device keeps 0.18 V or more above saturation.
+- **ss_hot_high**: the clamp lowers VCAS to 1.16 V there, against 1.31 V with the replica alone. The hold-offs' constant sinks (0.42/8 um on VCAS) weaken with it, so the cell 0 hold-off takes 8.8 % of IB0 at 0.60 VDD against 5 %, and the input devices keep 0.084 V above saturation against 0.1 V. The mend is a sink bias that does not follow VCAS, in the gain cells, which the next layout revision redraws.
+- **fs_hot**: with fast pfets at 85 C and 1.98 V, the output mirrors of IB0 and IB1 leak about 1 uA (1 % of the tail) when their pairs carry nothing, because the follower holds a mirror's gate only about 0.45 V below VDD. The cell 0 hold-off sinks all of IB0 from 0.625 VDD up, as it must for the gain at VCTRL_MAX, but the hold-off row counts such a cell as one that still carries 1 % of the tail, so it reads 1.0 against 0.05. Cell 1's hold-off is now too weak to sink the leak, so cell 1 carries about 0.1 mA at VCTRL_MAX and the gain there reads -27.51 dB, 0.5 dB inside the limit. The mend is a weak pull-up on each mirror gate, or a follower of nfet_01v8 whose larger shift turns the mirror fully off.
+
+S11 holds at -10.34 dB or better at the four locked corners with the coil 10 % either way (14.4 and 17.6 nH, extracted core, every step from VSS to VDD; a scratch copy of the `ac` sweep with the coil as a parameter).

@@ -44,3 +44,15 @@ The gain at VCTRL_MIN sits 1.8 to 2.8 dB below the fitted line in every transist
 ## Trim
 
 The code moves VR2 by half a divider unit, 0.0031 VDD seen from VCTRL. The calculation moves the bow of the three tester gains by 0.19 dB per code, the transistors by 0.178 dB per code (a code sweep at tt, which scripts/trim.tcl carries with its straightest point at a bow of 0), and the law error changes by at most 0.2 dB over codes 2 to 7 at tt. The trim therefore corrects a systematic bow of the middle of the law and cannot reach the head.
+
+## The floor of the law with the noise demand met
+
+Three things keep the law above 2 dB once cell 0 must carry about 14.5 mA at VCTRL_MIN:
+
+- The head. A cell near its full current sits at the foot of a logistic, where its share changes slowly: at 90 % of full current and a width of n kT/q (0.0186 VDD at tt) its gain falls 20 log10(e) x 0.1 / 0.0186 = 47 dB per VDD, 0.47 dB per 0.01 VDD, while the law needs the mean fall of the whole range, 53.8 dB over 0.40 VDD or 1.35 dB per 0.01 VDD at tt on the extracted core (the `law_fine` sweep of this revision's sign-off run). A boost or a steering at the cascode that is nearly full at VCTRL_MIN starts from the same foot. A head 1.5 times sharper than n kT/q, made by an ideal level shift to measure the lever, was reported at 1.97 dB at tt and 2.21 dB at ss_hot on the transistors.
+- The widths. Pairs 2 and 3 widen with kT/q while their spacing follows VDD, so one placement cannot be straight at both ends of the temperature range.
+- The tester. Three gains at 0.50, 0.60 and 0.70 VDD see the middle of the law and neither the head nor the top, so the trim corrects a bow of the middle and nothing else.
+
+Mismatch adds to this floor. In this revision's sign-off run the law error after trim spans 2.36 to 2.89 dB at tt, 2.51 to 3.64 at ss_cold, 2.46 to 2.96 at ss_hot and 2.95 to 3.53 at ff_hot over ten samples, against 2.40 to 3.46 dB before trim over all corners, and the held code saturates at 7 in 1 of 10 samples.
+
+Reproduced here: the foot's 0.47 dB per 0.01 VDD (by the arithmetic above) and the mean fall of 1.35 dB per 0.01 VDD (from the run). Not reproduced: the 1.97 and 2.21 dB of the sharper head, which needs the ideal level shift that the transistor study used, and the earlier mismatch figures (0.05 to 0.9 dB added, code 7 in 4 of 10 samples at ss_cold), which the cascode clamp and cell 1's weaker hold-off of this revision have since changed.

@@ -69,3 +69,24 @@ F - 1 must be at most 2.98 for 6 dB, and the termination takes 1.41 of it at ss_
 ### On the extracted core
 
 With the redesigned steering at VCTRL_MIN (cell 0 at about 15 mA and cell 1 at about 0.9 mA at ss_hot, head boost included), C_IN at 80 pF rather than 120 pF (T0 at 0.95 of RFIN, which keeps the function bench's supply current at tt to 21.6 mA against 22 mA, because a larger C_IN holds cell 0's current up after each VCTRL step), the coil at 18 nH for the extracted input capacitance, and the core extracted, the `noise` bench reads 5.04 dB at tt, 4.12 dB at ss_cold, 6.45 dB at ss_hot and 6.36 dB at ff_hot (the final CI sign-off run). The row stays open at the two hot corners, 0.45 dB over, for the reasons above.
+
+### The input's real part
+
+With R_T at 50 ohm, cell 0's input conductance and the coil's loss (2.5 mS at tt at 770 MHz on the schematic, 2.8 mS on the extracted core) left the input's real part near 44 ohm at maximum gain, and near 40 ohm at ss_hot, so every term after the termination carried |1 + Rs Yin|^2 of about 4.5 to 5 rather than 4. The termination is now 8 legs of 6.93 um (58 ohm at tt), which makes the input 50 ohm at VCTRL_MIN at tt on the extracted core, and the coil is 16 nH, which centres S11 on the extracted core's larger input capacitance (the C_IN bottom plate adds about 1 pF at RFIN). The termination's own part falls as 1/R_T, and the rest by about 0.85.
+
+| step | tt | ss_cold | ss_hot | ff_hot | run |
+|---|---|---|---|---|---|
+| extracted core as landed, R_T 50 ohm, coil 18 nH | 5.04 | 4.12 | 6.45 | 6.36 | the previous sign-off run |
+| R_T 57.5 ohm, coil 19 nH | 4.67 | | 6.02 | 5.93 | scratch `signoff sim ... noise` runs |
+| coil 16 nH | | | 6.00 | 5.92 | scratch `noisex` runs, coil swept 15 to 17 nH |
+| gain cells of this revision (R_ISO0 1.3 kohm, T0 recharge), VCAS clamp, 20 pF on VCAS | 4.66 | 3.79 | 6.00 | 5.89 | `signoff sim ... noise` at each corner |
+| 40 pF on VCAS | | | 5.98 | | `signoff sim ... noise --corner ss_hot` |
+
+Levers measured and not taken:
+
+- R_L 1.3 times larger with the pfet load's share raised to hold OUT, and a larger tap-3 attenuation: -0.014 dB at ss_hot on the schematic. OUT carries about 3.5 pF of drain capacitance (59 ohm at 770 MHz), so R_L sets little of the gain ahead of the buffer there.
+- C_IN at 128 pF (T0 at 0.97 of RFIN): -0.05 dB at ss_hot on the schematic, but T0's recharge after a hold at VDD is 1.6 times slower, and the recovery row at ss_cold does not hold.
+- R_PS and R_PSD doubled to quiet the pfet load: no change at ss_hot once OUT moved.
+- R_ISO0 at 2.3 kohm rather than 1.3 kohm: about -0.045 dB, but the recovery from VDD misses at ss_cold (doc/notes/cells-holdoff-recovery.md).
+
+The row is met at every corner on the extracted core, 0.02 dB inside its limit at ss_hot. The margin of 0.2 dB that was aimed at is not reached with these levers. The parasitics of the present core layout (264 fF from D0 to OUT, the C_IN bottom plate at RFIN) cost about 0.13 dB at ss_hot against the schematic.
