@@ -17,8 +17,8 @@ set num_threads=1
 * VSS, to 0.50, 0.60, 0.70 and 0.80 VDD, to VDD and from there straight back
 * to VSS, with 20 ns edges, each held 1 us, more than five time constants of
 * the slowest tap. The first VSS step, reached from 0.40 VDD, is the settled
-* reference for the last one, because cell 0 recovers slowly from VDD
-* (doc/notes/cells-holdoff-recovery.md).
+* reference for the last one, which shows that T0 is recharged within a step
+* after a hold at VDD (doc/notes/cells-holdoff-recovery.md).
 let ramp = 200e-9
 let hold = 1e-6
 let edge = 20e-9

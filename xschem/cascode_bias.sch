@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 1820 -220 3 0 {name=l39 lab=SN}
 C {devices/lab_pin.sym} 1820 -280 1 0 {name=l40 lab=SL}
 C {devices/lab_pin.sym} 1780 -250 0 0 {name=l41 lab=SD}
 C {devices/lab_pin.sym} 1820 -250 2 0 {name=l42 lab=VDD}
-T {5x} 1830 -215 0 0 0.2 0.2 {}
+T {5x, fed through m_lim} 1830 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M_NDIODE
 W=1
 L=0.5
@@ -197,6 +197,7 @@ C {devices/lab_pin.sym} 1820 -30 1 0 {name=l43 lab=SN}
 C {devices/lab_pin.sym} 1820 30 3 0 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l45 lab=SN}
 C {devices/lab_pin.sym} 1820 0 2 0 {name=l46 lab=VSS}
+T {1x, the sink mirror's diode} 1830 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M_NSINK
 W=40
 L=0.5
