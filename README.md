@@ -21,45 +21,51 @@ The ladder, the gain cells and the steering are drawn in Magic and placed as one
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this revision, with an empty HOME and only the shared folder beside it, started on 2026-12-20 at 10:26 UTC (17 minutes on 8 cores). Its `signoff run signoff/noon_ladder.toml` finished at 10:43 UTC and is the run from which [the datasheet](doc/datasheet.md) is generated, at the four corners of the specification. The figures of the earlier rows did not change from the previous revision's run. The `ac` and `noise` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's block rows simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of this revision's circuits, with an empty HOME and only the shared folder beside it, started on 2026-12-20 at 20:15 UTC (24 minutes on 8 cores). Its `signoff run signoff/noon_ladder.toml` finished at 20:39 UTC and is the run from which [the datasheet](doc/datasheet.md) is generated, at the four corners of the specification. The `ac`, `noise` and `law_fine` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's other rows (`startup`, `cascode_off`, `stability` and the block benches) simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Gain at VCTRL_MIN, 470 MHz (`ac`) | at least 13 dB | 23.9 | 26.3 | 20.0 | 19.3 | met, extracted core |
-| Gain at VCTRL_MIN, 770 MHz (`ac`) | at least 13 dB | 21.7 | 23.5 | 17.9 | 17.8 | met, extracted core |
-| Gain at VCTRL_MAX, 770 MHz (`ac`) | at most -27 dB | -31.4 | -29.6 | -32.3 | -33.5 | met, extracted core |
-| Worst S11, 470 to 770 MHz, every VCTRL step (`ac`) | at most -10 dB | -11.7 | -11.0 | -12.4 | -12.1 | met, extracted core |
-| Noise figure at VCTRL_MIN, 770 MHz (`noise`) | at most 6 dB | 5.04 | 4.12 | 6.45 | 6.36 | open |
-| Noise figure, typical (`noise`, stretch) | at most 4.5 dB | 5.04 | | | | stretch, missed |
-| Law error after trim (`trim`, 10 samples) | at most 2 dB | 2.86 | 3.65 | 2.98 | 2.62 | open |
-| Law error before trim (`trim`, 10 samples) | printed | 2.93 | 4.26 | 3.07 | 2.73 | printed |
-| Input P1dB at VCTRL_MAX, 770 MHz (`p1db`) | at least -10 dBm | 4.9 | above 5 | 4.4 | 3.1 | met, schematic |
-| Supply current, any VCTRL step (`function`) | at most 22 mA | 21.6 | | | | met, schematic |
-| Gain span in a transient (`function`) | at least 40 dB | 53.9 | 53.9 | 48.1 | 51.8 | met, schematic |
-| Model against transistors, 17 VCTRL steps at codes 0, 4 and 7 (`model`) | at most 1 dB | 0.76 | 0.80 | 0.92 | 0.78 | met, model beside the schematics |
+| Gain at VCTRL_MIN, 470 MHz (`ac`) | at least 13 dB | 24.2 | 26.7 | 20.3 | 19.9 | met, extracted core |
+| Gain at VCTRL_MIN, 770 MHz (`ac`) | at least 13 dB | 22.0 | 23.9 | 18.2 | 18.2 | met, extracted core |
+| Highest gain from VCTRL_MAX to VDD, 770 MHz (`ac`) | at most -27 dB | -31.8 | -29.8 | -29.9 | -34.6 | met, extracted core |
+| Worst S11, 470 to 770 MHz, VSS to VDD (`ac`) | at most -10 dB | -12.0 | -11.5 | -11.9 | -12.0 | met, extracted core |
+| Noise figure at VCTRL_MIN, 770 MHz (`noise`) | at most 6 dB | 4.65 | 3.79 | 5.98 | 5.87 | met, extracted core |
+| Noise figure, typical (`noise`, stretch) | at most 4.5 dB | 4.65 | | | | stretch, missed |
+| Law error after trim (`trim`, 10 samples) | at most 2 dB | 2.89 | 3.64 | 2.96 | 3.53 | open, out of reach |
+| Law error before trim (`trim`, 10 samples) | printed | 2.66 | 3.46 | 3.15 | 3.20 | printed |
+| Input P1dB at VCTRL_MAX, 770 MHz (`p1db`) | at least -10 dBm | 3.7 | 5.0 | 5.0 | 1.6 | met, schematic |
+| Supply current, any VCTRL step (`function`) | at most 22 mA | 21.7 | | | | met, schematic |
+| Gain span in a transient (`function`) | at least 40 dB | 53.8 | 52.5 | 47.3 | 51.7 | met, schematic |
+| Model against transistors, 17 VCTRL steps at codes 0, 4 and 7 (`model`) | at most 1 dB | 0.68 | 0.53 | 0.99 | 0.75 | met, model beside the schematics |
 
-`p1db` steps the input from -25 to +5 dBm. Above 5 means that the gain had not moved by 1 dB at +5 dBm, and the bench prints 5 as its figure.
+The law row is held out of reach by the locked limits with three recorded attempts; signoff cannot read the lock's records as files, so its pending row begins with "tool:" (`signoff/pending`). `p1db` steps the input from -25 to +5 dBm, and 5.0 means that the gain had not moved by 1 dB at +5 dBm.
 
 The project's own rows, from the same run:
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Rollett factor K, 10 MHz to 5 GHz (`stability`) | at least 1 | 696 | 674 | 1394 | 831 |
-| \|Delta\| of the two-port (`stability`) | at most 1 | 0.22 | 0.23 | 0.24 | 0.23 |
-| Gain at VCTRL_MAX, ten samples (`ac`) | at most -27 dB | | -24.8 (open) | | |
+| Rollett factor K, 10 MHz to 5 GHz (`stability`) | at least 1 | 915 | 869 | 1932 | 1079 |
+| \|Delta\| of the two-port (`stability`) | at most 1 | 0.23 | 0.23 | 0.25 | 0.24 |
+| Gain from VCTRL_MAX to VDD, ten samples (`ac`) | at most -27 dB | | -29.8 | | |
 | Gain change with TRIM pins open (`ac`) | at most 0.1 dB | below 1e-8 | below 1e-8 | below 1e-8 | below 1e-8 |
+| Off cascodes' gate overdrive at VCTRL_MAX and VDD (`cascode_off`) | at most -0.15 V | -0.24 | -0.24 | -0.34 | -0.43 |
+| Steepest fall over 0.01 VDD against the mean (`law_fine`) | at most 2 | 1.77 | 1.92 | 1.56 | 1.64 |
+| Largest rise of the gain with VCTRL, VSS to VDD (`law_fine`) | at most 0.1 dB | 0.103 (open) | 0.135 (open) | 0.021 | 0.011 |
+| Gain after a step from VDD to VSS against its settled value (`function`) | at most 1 dB | 0.12 | 0.56 | 0.12 | 0.14 |
+| Gain 2 us after a late ITAIL, and after a 10 us ramp, against DC (`startup`) | within 1 dB | 0.00, 0.02 | 0.06, 0.02 | 0.07, 0.07 | 0.09, 0.04 |
+| Supply current at those times against DC (`startup`) | within 2 % | 0.2 %, 0.1 % | 0.8 %, 0.1 % | 0.5 %, 0.2 % | 0.5 %, 0.2 % |
 | IB0/ITAIL at VCTRL_MIN (`steering`) | at least 0.95 | 1.05 | 0.99 | 0.99 | 1.09 |
-| IB1/ITAIL at VCTRL_MIN (`steering`, and ten samples at ss_hot) | at most 0.1 | 0.037 | 0.030 | 0.059 | 0.044 |
+| IB1/ITAIL at VCTRL_MIN (`steering`, and ten samples at ss_hot) | at most 0.1 | 0.037 | 0.030 | 0.064 | 0.044 |
 | Output mirror error (`steering`) | at most 0.05 | 0.016 | 0.010 | 0.018 | 0.025 |
 | Top pair drain-source voltage (`steering`) | at least 0.1 V | 0.43 | 0.37 | 0.41 | 0.50 |
 | VR2 monotonic over the eight codes (`steering`) | 1 | 1 | 1 | 1 | 1 |
 | Overshoot after a full VCTRL step (`steering_step`) | at most 1.1 | 1.010 | 1.008 | 1.013 | 1.013 |
 | Cell current over 150 IBk at one step per cell (`gain_cells`) | 0.9 to 1.1 | 1.00 to 1.00 | 1.01 to 1.03 | 1.02 to 1.04 | 1.00 to 1.03 |
-| Least input-device margin above saturation (`gain_cells`) | at least 0.1 V | 0.21 | 0.18 | 0.22 | 0.23 |
-| Largest hold-off share of IBk (`gain_cells`, and ten samples at tt) | at most 0.05 | below 1e-5 | below 1e-8 | 0.0033 | 0.0002 |
-| Spread of the model's gains of cells 1 to 3 at the full tail (`model`) | at most 1 dB | 0.08 | 0.09 | 0.09 | 0.05 |
+| Least input-device margin above saturation (`gain_cells`) | at least 0.1 V | 0.21 | 0.17 | 0.20 | 0.22 |
+| Largest hold-off share of IBk (`gain_cells`, and ten samples at tt) | at most 0.05 | below 1e-5 | below 1e-8 | 0.0043 | 0.0002 |
+| Spread of the model's gains of cells 1 to 3 at the full tail (`model`) | at most 1 dB | 0.07 | 0.10 | 0.11 | 0.03 |
 
-The drawn blocks pass their own configurations in the same run: `signoff/ladder.toml`, `signoff/steering.toml`, `signoff/gain_cells.toml` and `signoff/core.toml` each end in SIGNOFF PASS, with no DRC error, an LVS match and their own row met on the extracted block. The extracted capacitance from T0 to OUT in the gain cells is 1.02 fF, of which 0.97 fF lies inside the power-on switch (layout/README.md). The crossed corners (slow and cold with low passives, fast and hot at 1.62 V and the others) were run once outside CI (doc/notes/crossed-corners.md), and two misses stand in `signoff/pending`. So does the slow recovery of cell 0 when VCTRL falls from VDD to VSS (about 6 dB short of its gain at the end of a 1 us hold), which the `function` bench does not step through (doc/notes/cells-holdoff-recovery.md).
+The drawn blocks pass their own configurations in the same run: `signoff/ladder.toml`, `signoff/steering.toml`, `signoff/gain_cells.toml` and `signoff/core.toml` each end in SIGNOFF PASS, with no DRC error, an LVS match and their own row met on the extracted block. The noise figure is met at every corner, 0.02 dB inside its limit at ss_hot (doc/notes/noise-figure-ss-hot.md). The crossed corners (slow and cold with low passives, slow and hot with high passives, fast and hot at 1.62 V and the others) were run again outside CI (doc/notes/crossed-corners.md), and two misses stand in `signoff/pending`.
 
 ## Ports
 
@@ -125,24 +131,24 @@ The program prints the code that best straightens the law. It stops with a messa
 
 The project is signed off by `signoff`, a command that this project needs on the machine and does not contain. `signoff run signoff/noon_ladder.toml` runs every bench at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot), with ten mismatch samples for the gain law and for the project's mismatch rows, and holds each figure to the locked limits in `signoff/noon_ladder.limits.toml`. `signoff/core.toml`, `signoff/ladder.toml`, `signoff/gain_cells.toml` and `signoff/steering.toml` judge the drawn blocks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason, which CI prints.
 
-The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`), a replica of cell 2 drawn 6 um wide instead of 4 um, so that the cell runs at 100 times its steering current instead of 150 (caught by the `cells_matched` row on the model's fitted cell gains, which read 2.1 dB apart at tt against 1 dB in `signoff sim signoff/noon_ladder.toml model --corner tt` on a copy of the project with the patch applied and `make netlist` rerun, started on 2026-12-20 at 17:10 UTC), and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
+The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`, -3.99 dB at worst in the same check), a replica of cell 2 drawn 6 um wide instead of 4 um, so that the cell runs at 100 times its steering current instead of 150 (caught by the `cells_matched` row on the model's fitted cell gains, which read up to 3.01 dB apart at ff_hot against 1 dB, and outside the limit at three of the four corners, in the faults check of the sign-off run of 2026-12-20 20:39 UTC), and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
 
 Tools needed: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog 13 or later, signoff, tclsh 8.6 with tcltest and tcllib, GNU make, gnuplot, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
 
 ## Model
 
-`model/` holds a real-number SystemVerilog model of the whole LNA at 770 MHz, one module a block, for records too long for transistors (the AGC loop). The steering (`steering.sv`) passes the tail down a stack of logistic pairs, s = 1 / (1 + exp(-(VCTRL - VR) / w)), with two head pairs, a boost into cell 0 and the trim code moving pair 2 by a fixed step. Each cell (`gain_cell.sv`) has the gain A = off + c g (j feed - g) / (g + j pole) from its tap to OUT, where g is the EKV interpolation of its current. The feedforward term stands for the input device's gate-drain capacitance, which passes more than its gm below a few uA and turns the cell's phase through about 135 degrees. The hold-offs of cells 0 and 1 take the cell's current once IB3 outweighs the blocking current. The ladder (`ladder.sv`) and the buffer (`buffer.sv`) are complex ratios, and the top (`noon_ladder_model.sv`) sums tap times cell gain, then carries the noise figure (the front referred to the source, the cells in proportion to their gains, the output stages) and the input compression from cell 0's gain against its swing at T0.
+`model/` holds a real-number SystemVerilog model of the whole LNA at 770 MHz, one module a block, for records too long for transistors (the AGC loop). The steering (`steering.sv`) passes the tail down a stack of logistic pairs, s = 1 / (1 + exp(-(VCTRL - VR) / w)), with two head pairs, a boost into cell 0 and the trim code moving pair 2 by a fixed step. Each cell (`gain_cell.sv`) has the gain A = off + c g (j feed - g) / (g + j pole) from its tap to OUT, where g is the EKV interpolation of its current. The feedforward term stands for the input device's gate-drain capacitance, which passes more than its gm below a few uA and turns the cell's phase through about 135 degrees. The hold-offs of cells 0 and 1 take the cell's current once IB3 outweighs the blocking current; cell 1's takes 0.2 uA at most, so the bench characterises it with 0.1 uA held. The ladder (`ladder.sv`) and the buffer (`buffer.sv`) are complex ratios, and the top (`noon_ladder_model.sv`) sums tap times cell gain, then carries the noise figure (the front referred to the source, the cells in proportion to their gains, the output stages) and the input compression from cell 0's gain against its swing at T0.
 
 Every parameter comes from block runs that the `model` bench (`scripts/model_bench.tcl`, fits in `scripts/model_fit.tcl`) makes at the corner through signoff: the steering against VCTRL at each code into the cells' replicas, each cell's complex gain at eight currents, the hold-offs against the blocking current, each tap over RFIN with the tail in its own cell, the buffer, the noise contributions at 0.45 VDD and cell 0's gain at twelve T0 amplitudes. The bench writes `params.txt` in its run folder, runs the model in Icarus at the 17 VCTRL steps and codes 0, 4 and 7, runs the whole LNA's schematics at the same points, and prints the largest difference as `gain_error_db`. `doc/notes/model-agreement.md` has the fits that failed on the way.
 
 | Corner | Largest gain difference (dB) | Noise figure at VCTRL_MIN, model / transistors (dB) | P1dB at VCTRL_MAX, model / transistors (dBm) |
 |---|---|---|---|
-| tt | 0.76 | 4.81 / 4.95 | 5.11 / 4.89 |
-| ss_cold | 0.80 | 4.09 / 4.02 | 6.00 / above 5 |
-| ss_hot | 0.92 | 6.40 / 6.33 | 4.12 / 4.44 |
-| ff_hot | 0.78 | 5.97 / 6.25 | 3.18 / 3.14 |
+| tt | 0.68 | 4.43 / 4.57 | 4.27 / 3.70 |
+| ss_cold | 0.53 | 3.72 / 3.70 | 4.99 / 4.97 |
+| ss_hot | 0.99 | 5.94 / 5.88 | 3.42 / 4.96 |
+| ff_hot | 0.75 | 5.54 / 5.78 | 1.46 / 1.55 |
 
-These are from the sign-off run of 2026-12-20 10:43 UTC, with the transistor figures on schematics at code 4. The model's noise and compression figures are printed beside the transistors and gate nothing. `model/model_tb.sv` is the model's self-checking testbench on hand-written parameters in `tests/cases/`, which `make test` runs: a code step moves pair 2 by the trim step, a VCTRL step moves the gain by a single pair's slope, both ways, and any unknown output, missing or garbled parameter file fails.
+These are from the sign-off run of 2026-12-20 20:39 UTC, with the transistor figures on schematics at code 4. The gain difference at ss_hot is 0.99 dB, just inside its limit, and comes from the top of the law, where cell 1 now fades on its own tail. The model's noise and compression figures are printed beside the transistors and gate nothing. `model/model_tb.sv` is the model's self-checking testbench on hand-written parameters in `tests/cases/`, which `make test` runs: a code step moves pair 2 by the trim step, a VCTRL step moves the gain by a single pair's slope, both ways, and any unknown output, missing or garbled parameter file fails.
 
 ## AGC loop
 
@@ -160,22 +166,22 @@ The tuner holds the level at the mixer input with a detector and an integrator t
 A run takes 15000 steps of 20 ns. It has settled when the level at the mixer input stays within 1 dB of the target over the last 100 us, and its settling time is the end of the last step outside that band. Each run prints one line, for example:
 
 ```
-agc corner=tt code=0 settled=1 settling_us=40.22 final_vctrl_v=1.2187 final_gain_db=-16.42 output_dbm=-47.00
+agc corner=tt code=0 settled=1 settling_us=39.42 final_vctrl_v=1.2273 final_gain_db=-17.10 output_dbm=-47.00
 ```
 
 A run that does not settle prints `settled=0 settling_us=none` and stops with a FATAL message. `scripts/agc.tcl` compiles the loop once, runs every corner at codes 0 and 7, and writes the table below into `build/agc/agc_table.md` (generated). It fails on a missing parameter file (naming `signoff run` and `make model`, which write them), a loop that does not settle, an output line that does not parse, or a failed run. `-params FOLDER` reads the corners from another folder, and `-file PARAMS` runs the two codes on one parameter file.
 
-The table below comes from `make agc` of 2026-12-20 10:43 UTC in the same CI run, on the parameter files of its sign-off run (`build/signoff/noon_ladder/spec/model`), so every figure is the model's.
+The table below comes from `make agc` of 2026-12-20 20:39 UTC in the same CI run, on the parameter files of its sign-off run (`build/signoff/noon_ladder/spec/model`), so every figure is the model's.
 
 | Corner | Code | Settling time (us) | Final VCTRL (V) | Final gain (dB) | Output level (dBm) |
 |---|---|---|---|---|---|
-| tt | 0 | 40.22 | 1.2187 | -16.42 | -47.00 |
-| tt | 7 | 40.36 | 1.2507 | -16.42 | -47.00 |
-| ss_cold | 0 | 33.94 | 1.1121 | -16.77 | -47.00 |
-| ss_cold | 7 | 33.92 | 1.1400 | -16.77 | -47.00 |
-| ss_hot | 0 | 41.72 | 1.0931 | -15.93 | -47.00 |
-| ss_hot | 7 | 43.72 | 1.1268 | -15.93 | -47.00 |
-| ff_hot | 0 | 48.92 | 1.2986 | -15.98 | -47.00 |
-| ff_hot | 7 | 50.20 | 1.3379 | -15.98 | -47.00 |
+| tt | 0 | 39.42 | 1.2273 | -17.10 | -47.00 |
+| tt | 7 | 39.44 | 1.2586 | -17.10 | -47.00 |
+| ss_cold | 0 | 33.18 | 1.1205 | -17.46 | -47.00 |
+| ss_cold | 7 | 33.08 | 1.1476 | -17.46 | -47.00 |
+| ss_hot | 0 | 41.26 | 1.1057 | -16.67 | -47.00 |
+| ss_hot | 7 | 42.96 | 1.1388 | -16.67 | -47.00 |
+| ff_hot | 0 | 47.88 | 1.3106 | -16.67 | -47.00 |
+| ff_hot | 7 | 48.96 | 1.3492 | -16.67 | -47.00 |
 
-The loop settles within 34 to 50 us at every corner and both codes, most of which is the climb from 0 V to VCTRL_MIN before the gain moves. The final gain differs between corners because RFIN sits at a slightly different share of the source EMF.
+The loop settles within 33 to 49 us at every corner and both codes, most of which is the climb from 0 V to VCTRL_MIN before the gain moves. The final gain differs between corners because RFIN sits at a slightly different share of the source EMF.
