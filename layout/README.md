@@ -144,7 +144,7 @@ The pfet load lies north of the OUT strap in one n-well: a dummy, M_PLOAD in 5 l
 
 XC_PB is eight MIMs of 25 by 25 um in a row between R_L and the pfet load, 1.2 um apart, which keeps each capacitor 1.34 um from any metal3 but its own plate. Each bottom plate reaches the VDD strap through its own via3 strip and metal4, and each top plate reaches PB through a metal4 tongue, a via4 beyond the capacitor and a metal5 bus over the MIMs, which comes down to the collector at its east end. R_L is one generator cell of 12 legs of 5.73/21.7 um with its south heads on the OUT strap.
 
-The hold-offs lie in the band between the R_ISOs, 3.5 um clear of the tap risers, in the order of the table in the script. The same table carries the T0 recharge path (M_GUP, M_GH0, M_GB1, M_GB2, M_GT0 and M_PRE1). Each nfet's ring goes to the VSS strap, and the four pfets (M_HP3, M_HP0, M_HP1, M_GUP) share one n-well, tied through their rings and sources to a VDD track. M_GUP's gate is on VSS, which takes a VSS track of its own, tied by a via3 to the metal4 VSS bar at the east end. M_GT0's gate and M_PRE1's source reach T0 through a T0 track, landed on R_ISO0's T0 head where it rises into the T0 strap. M_ON3 is a fraction of a replica and is drawn at its own width. R_ISOk is turned a quarter and lies under the east end of cell k, with its west head rising into the Tk strap. The figures in this section were taken before the recharge path and the two tracks were added, and the gain cells are redrawn in the next revision; the block passes its own configuration (DRC, LVS and its row) with them.
+The hold-offs lie in the band between the R_ISOs, 3.5 um clear of the tap risers, in the order of the table in the script. The same table carries the T0 recharge path (M_GUP, M_GH0, M_GB1, M_GB2, M_GT0 and M_PRE1). Each nfet's ring goes to the VSS strap, and the four pfets (M_HP3, M_HP0, M_HP1, M_GUP) share one n-well, tied through their rings and sources to a VDD track. M_GUP's gate is on VSS, which takes a VSS track of its own, tied by a via3 to the metal4 VSS bar at the east end. M_GT0's gate and M_PRE1's source reach T0 through a T0 track, landed on R_ISO0's T0 head where it rises into the T0 strap. M_PRE1 draws about 1 mA from the VDD track for about 0.2 us after each hold at VDD, through one via2 landing whose DC limit is 0.48 mA; its average current is microamperes, and the landing is not yet sized for the peak. M_ON3 is a fraction of a replica and is drawn at its own width. R_ISOk is turned a quarter and lies under the east end of cell k, with its west head rising into the Tk strap. The figures in this section were taken before the recharge path and the two tracks were added, and the gain cells are redrawn in the next revision; the block passes its own configuration (DRC, LVS and its row) with them.
 
 R_POR is one snake drawn by the generator, 25 fingers of 0.69 by 48.15 um, which Magic extracts as one resistor of 1199.9 um. The generator draws a snake's heads without li or metal, so the script adds them. C_POR stands above the VSS strap with its strip on the strap, and its top plate joins PON in metal4. The generator's bottom-plate strip carries metal4 up the capacitor's east side, between the top plate and PON, so the PON bar passes north of the capacitor and drops to the inverter's gate beside it. A bar at the inverter's own height, which follows the row, shorts PON to VSS through the strip once the row sits 2.2 um lower, as it does with nine tracks. M_PRE0 lies west of the first dummy at the height of the inputs. Its two source columns join the T0 strap, run on west from cell 0, from the south, and its drain column rises north to the west end of the OUT strap, so T0 and OUT meet only inside the device.
 
