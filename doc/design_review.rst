@@ -258,7 +258,7 @@ of them.
        470 MHz with cell 0 off reaches -9.0 dB.
      - serious
      - No retune toward 770 MHz. The coil keeps the input resonance near
-       600 MHz with the larger input capacitance (18 nH with cell 0 at 1404 um
+       600 MHz with the larger input capacitance (18 nH, now 16 nH after row 46, with cell 0 at 1404 um
        and C_IN at 80 pF on the extracted core), and cell 0's width is held to
        what S11 allows with the coil 10 % either way.
      - ``ac`` s11_worst_db at every VCTRL step and corner on the extracted

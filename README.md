@@ -28,17 +28,17 @@ The figures below come from one run of `.ci/run` on a clean clone of this revisi
 | Gain at VCTRL_MIN, 470 MHz (`ac`) | at least 13 dB | 24.2 | 26.7 | 20.3 | 19.9 | met, extracted core |
 | Gain at VCTRL_MIN, 770 MHz (`ac`) | at least 13 dB | 22.0 | 23.9 | 18.2 | 18.2 | met, extracted core |
 | Highest gain from VCTRL_MAX to VDD, 770 MHz (`ac`) | at most -27 dB | -31.8 | -29.8 | -29.9 | -34.6 | met, extracted core |
-| Worst S11, 470 to 770 MHz, VSS to VDD (`ac`) | at most -10 dB | -12.0 | -11.5 | -11.9 | -12.0 | met, extracted core |
+| Worst S11, 470 to 770 MHz, VSS to VDD (`ac`) | at most -10 dB | -12.0 | -11.5 | -11.9 | -11.9 | met, extracted core |
 | Noise figure at VCTRL_MIN, 770 MHz (`noise`) | at most 6 dB | 4.65 | 3.79 | 5.98 | 5.87 | met, extracted core |
 | Noise figure, typical (`noise`, stretch) | at most 4.5 dB | 4.65 | | | | stretch, missed |
 | Law error after trim (`trim`, 10 samples) | at most 2 dB | 2.89 | 3.64 | 2.96 | 3.53 | open, out of reach |
 | Law error before trim (`trim`, 10 samples) | printed | 2.66 | 3.46 | 3.15 | 3.20 | printed |
-| Input P1dB at VCTRL_MAX, 770 MHz (`p1db`) | at least -10 dBm | 3.7 | 5.0 | 5.0 | 1.6 | met, schematic |
+| Input P1dB at VCTRL_MAX, 770 MHz (`p1db`) | at least -10 dBm | 3.70 | 4.97 | 4.96 | 1.55 | met, schematic |
 | Supply current, any VCTRL step (`function`) | at most 22 mA | 21.7 | | | | met, schematic |
 | Gain span in a transient (`function`) | at least 40 dB | 53.8 | 52.5 | 47.3 | 51.7 | met, schematic |
 | Model against transistors, 17 VCTRL steps at codes 0, 4 and 7 (`model`) | at most 1 dB | 0.68 | 0.53 | 0.99 | 0.75 | met, model beside the schematics |
 
-The law row is held out of reach by the locked limits with three recorded attempts; signoff cannot read the lock's records as files, so its pending row begins with "tool:" (`signoff/pending`). `p1db` steps the input from -25 to +5 dBm, and 5.0 means that the gain had not moved by 1 dB at +5 dBm.
+The law row is held out of reach by the locked limits with three recorded attempts; signoff cannot read the lock's records as files, so its pending row begins with "tool:" (`signoff/pending`). `p1db` steps the input from -25 to +5 dBm and interpolates the 1 dB point between its steps; a figure of exactly 5 would mean that the gain had not moved by 1 dB at +5 dBm. Signoff's own status words read "on the schematic" for the extracted-core rows too, because the termination, cascode bias and buffer stay schematics.
 
 The project's own rows, from the same run:
 

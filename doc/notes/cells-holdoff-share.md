@@ -13,7 +13,7 @@ Cells 0, 1 and 2 are held by the difference of two replica currents. A copy of t
 | cell | engaged by | blocked by | hold-off active when | hold device |
 |---|---|---|---|---|
 | 0 | IB3, copy of about 1/4 | IB1, copy of about 1/40 | IB3 > 0.1 IB1 + 8 uA | 16/0.15 um, 16 times the net current |
-| 1 | IB3, copy of about 1/4 | IB2, copy of about 2.5 | IB3 > 10 IB2 + 8 uA | 2/0.15 um, twice the net current |
+| 1 | IB3, copy of about 1/4 | IB2, copy of about 2.5 | IB3 > 10 IB2 + 8 uA | 0.42/8 um, 1/127 of the net current (0.2 uA at most; doc/notes/cells-holdoff-cliff.md) |
 | 2 | IB0, copy of about 1/10 | IB1, copy of about 1/10 | IB0 > IB1 + 20 uA | 0.5/0.15 um, half the net current |
 | 3 | IB0, copy of about 1/50 | | always | 0.42/0.5 um |
 
