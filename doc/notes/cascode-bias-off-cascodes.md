@@ -14,3 +14,7 @@ The cascode bias clamps VCAS against OUT's DC level. M_SENSE, an nfet_01v8 at th
 ## Decoupling
 
 The cascodes' gate-drain capacitance (about 1 pF in all) carries OUT's swing into VCAS, and with 10 pF VCAS swung at 8 % of OUT at 770 MHz. The noise figure at ss_hot on the extracted core fell from 5.996 to 5.981 dB with the decoupling at 40 pF, and to 5.971 dB at 80 pF (scratch `signoff sim ... noise --corner ss_hot` runs). 40 pF is kept. The decoupling slows VCAS at power-up to about 0.25 us, inside the `startup` rows.
+
+## Loop
+
+The clamp is a feedback loop with its dominant pole at VCAS (the decoupling against the replica's conductance) and the mirror nodes two decades higher. A scratch step of the cascode bias alone, with OUT driven through 110 ohm from 0.62 to 0.52 V and back, moved VCAS monotonically both ways at tt, ss_cold and ss at 1.62 V, 85 C with resistors high, with no overshoot past its settled values (1.247 to 1.182 V at ss_cold). No row of CI holds this; the `startup` and `function` transients exercise the loop at the four corners.
