@@ -422,3 +422,10 @@ of them.
      - The row is held out of reach in the lock with its three attempts,
        measured and printed with its best figure (doc/notes/law-calculation.md).
      - ``trim`` at four corners, ten samples: 2.36 to 3.64 dB after trim.
+   * - 48
+     - Noise was judged only at the locked corners; ff at 1.62 V and 85 C
+       reads 6.14 dB.
+     - serious
+     - Row noise_figure_supply, unmet after three attempts, listed in
+       ``signoff/pending``.
+     - ``noise`` at 1.62 and 1.98 V, every corner.

@@ -30,6 +30,7 @@ The figures below come from one run of `.ci/run` on a clean clone of this revisi
 | Highest gain from VCTRL_MAX to VDD, 770 MHz (`ac`) | at most -27 dB | -31.8 | -29.8 | -29.9 | -34.6 | met, extracted core |
 | Worst S11, 470 to 770 MHz, VSS to VDD (`ac`) | at most -10 dB | -12.0 | -11.5 | -11.9 | -11.9 | met, extracted core |
 | Noise figure at VCTRL_MIN, 770 MHz (`noise`) | at most 6 dB | 4.65 | 3.79 | 5.98 | 5.87 | met, extracted core |
+| Noise figure at VCTRL_MIN, 770 MHz, at 1.62 / 1.98 V (`noise`) | at most 6 dB | 4.74 / 4.59 | 3.79 / 3.67 | 5.98 / 5.80 | 6.14 / 5.87 | open, extracted core |
 | Noise figure, typical (`noise`, stretch) | at most 4.5 dB | 4.65 | | | | stretch, missed |
 | Law error after trim (`trim`, 10 samples) | at most 2 dB | 2.89 | 3.64 | 2.96 | 3.53 | open, out of reach |
 | Law error before trim (`trim`, 10 samples) | printed | 2.66 | 3.46 | 3.15 | 3.20 | printed |
@@ -65,7 +66,7 @@ The project's own rows, from the same run:
 | Largest hold-off share of IBk (`gain_cells`, and ten samples at tt) | at most 0.05 | below 1e-5 | below 1e-8 | 0.0043 | 0.0002 |
 | Spread of the model's gains of cells 1 to 3 at the full tail (`model`) | at most 1 dB | 0.07 | 0.10 | 0.11 | 0.03 |
 
-The drawn blocks pass their own configurations in the same run: `signoff/ladder.toml`, `signoff/steering.toml`, `signoff/gain_cells.toml` and `signoff/core.toml` each end in SIGNOFF PASS, with no DRC error, an LVS match and their own row met on the extracted block. The noise figure is met at every corner, 0.02 dB inside its limit at ss_hot (doc/notes/noise-figure-ss-hot.md). The crossed corners (slow and cold with low passives, slow and hot with high passives, fast and hot at 1.62 V and the others) were run again outside CI (doc/notes/crossed-corners.md), and two misses stand in `signoff/pending`.
+The drawn blocks pass their own configurations in the same run: `signoff/ladder.toml`, `signoff/steering.toml`, `signoff/gain_cells.toml` and `signoff/core.toml` each end in SIGNOFF PASS, with no DRC error, an LVS match and their own row met on the extracted block. The noise figure is met at the four corners of the specification, 0.02 dB inside its limit at ss_hot. At both ends of the supply range it misses at ff with 1.62 V and 85 C, where it reads 6.14 dB, and that row stands in `signoff/pending` (doc/notes/noise-figure-ss-hot.md). The crossed corners (slow and cold with low passives, slow and hot with high passives, fast and hot at 1.62 V and the others) were run again outside CI (doc/notes/crossed-corners.md), and two misses stand in `signoff/pending`.
 
 ## Ports
 

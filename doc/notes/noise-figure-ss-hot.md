@@ -89,4 +89,22 @@ Levers measured and not taken:
 - R_PS and R_PSD doubled to quiet the pfet load: no change at ss_hot once OUT moved.
 - R_ISO0 at 2.3 kohm rather than 1.3 kohm: about -0.045 dB, but the recovery from VDD misses at ss_cold (doc/notes/cells-holdoff-recovery.md).
 
-The row is met at every corner on the extracted core, 0.02 dB inside its limit at ss_hot. The margin of 0.2 dB that was aimed at is not reached with these levers. The parasitics of the present core layout (264 fF from D0 to OUT, the C_IN bottom plate at RFIN) cost about 0.13 dB at ss_hot against the schematic.
+The row is met at the four corners of the specification on the extracted core, 0.02 dB inside its limit at ss_hot. The margin of 0.2 dB that was aimed at is not reached with these levers. The parasitics of the present core layout (264 fF from D0 to OUT, the C_IN bottom plate at RFIN) cost about 0.13 dB at ss_hot against the schematic.
+
+## At both ends of the supply
+
+The row `noise_figure_supply` runs the `noise` bench at 1.62 and 1.98 V with each corner's process, temperature and passives. On the extracted core (`signoff sim signoff/noon_ladder.toml noise` at each corner, 2026-12-21) it reads:
+
+| Corner | 1.62 V (dB) | 1.98 V (dB) |
+|---|---|---|
+| tt (25 C) | 4.74 | 4.59 |
+| ss_cold | 3.79 | 3.67 |
+| ss_hot | 5.98 | 5.80 |
+| ff_hot | 6.14 | 5.87 |
+
+Fast transistors at 1.62 V and 85 C miss the limit by 0.14 dB, and the row stands in `signoff/pending`. Two effects of the low supply add up there, measured on the schematic at ff and 85 C:
+
+- The steering gives cell 0 15.2 mA instead of 17.0 mA. The tail delivers 5 % less, because the copy of the reference that feeds the tail's diode and the tail device itself see less drain voltage, and VCTRL_MIN lies 22 mV instead of 27 mV below VR1A while the pairs' transition width follows temperature, so the head passes 94 % of the tail to IB0 instead of 96 % and 6.0 uA instead of 4.4 uA to cell 1.
+- OUT sits at 0.83 V instead of 1.12 V. There the fast input and cascode devices of cell 0 each show 23 mS of output conductance (9 and 10 mS at ss_hot), so the gain from T0 to OUT is 7.7 against 8.8 at 1.98 V and 9.4 at ss_hot, and the buffer's part grows with the inverse square of that gain.
+
+From 1.98 to 1.62 V the parts of F - 1 grow by 0.08 for cell 0's input device, 0.10 for the buffer pair and the loads (R_L and the buffer's), 0.03 for cell 1's input device and 0.01 for the rest. A steering that gave cell 0 its 1.98 V current at 1.62 V and halved cell 1's (the IB0 and IB1 output mirrors resized in a scratch copy of the extracted core) reads 6.04 dB, so the steering alone cannot bring this case within the limit.
