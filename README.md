@@ -21,7 +21,7 @@ The ladder, the gain cells and the steering are drawn in Magic and placed as one
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this revision's circuits, with an empty HOME and only the shared folder beside it, started on 2026-12-20 at 20:15 UTC (24 minutes on 8 cores). Its `signoff run signoff/noon_ladder.toml` finished at 20:39 UTC and is the run from which [the datasheet](doc/datasheet.md) is generated, at the four corners of the specification. The `ac`, `noise` and `law_fine` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's other rows (`startup`, `cascode_off`, `stability` and the block benches) simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of this revision's circuits, with an empty HOME and only the shared folder beside it, started on 2026-12-21 at 05:33 UTC (26 minutes on 8 cores). Its `signoff run signoff/noon_ladder.toml` finished at 05:59 UTC and is the run from which [the datasheet](doc/datasheet.md) is generated, at the four corners of the specification. The `ac`, `noise` and `law_fine` rows simulate the extracted core (its Magic extraction with the fingers of each transistor joined), with the termination, cascode bias and buffer as schematics. The rows that the specification judges on transistors (`function`, `p1db`, `trim`) and the project's other rows (`startup`, `cascode_off`, `stability` and the block benches) simulate the schematics, with estimated wire loads. The gain-law rows are the worst of ten mismatch samples at each corner. Rows marked open stand in `signoff/pending`.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The program prints the code that best straightens the law. It stops with a messa
 
 The project is signed off by `signoff`, a command that this project needs on the machine and does not contain. `signoff run signoff/noon_ladder.toml` runs every bench at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot), with ten mismatch samples for the gain law and for the project's mismatch rows, and holds each figure to the locked limits in `signoff/noon_ladder.limits.toml`. `signoff/core.toml`, `signoff/ladder.toml`, `signoff/gain_cells.toml` and `signoff/steering.toml` judge the drawn blocks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason, which CI prints.
 
-The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`, -3.99 dB at worst in the same check), a replica of cell 2 drawn 6 um wide instead of 4 um, so that the cell runs at 100 times its steering current instead of 150 (caught by the `cells_matched` row on the model's fitted cell gains, which read up to 3.01 dB apart at ff_hot against 1 dB, and outside the limit at three of the four corners, in the faults check of the sign-off run of 2026-12-20 20:39 UTC), and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
+The planted faults are a termination drawn with two legs instead of eight (caught by the S11 row of `signoff/noon_ladder.toml`, -3.99 dB at worst in the same check), a replica of cell 2 drawn 6 um wide instead of 4 um, so that the cell runs at 100 times its steering current instead of 150 (caught by the `cells_matched` row on the model's fitted cell gains, which read up to 3.01 dB apart at ff_hot against 1 dB, and outside the limit at three of the four corners, in the faults check of the sign-off run of 2026-12-21 05:59 UTC), and a missing via on the ladder's T2 tap (caught by LVS in `signoff/ladder.toml`). Each is a patch in `tests/faults/`. The IP holds no clocked logic (TRIM is a static code decoded by transmission gates), so it has no logic bench, flow or logic fault.
 
 Tools needed: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog 13 or later, signoff, tclsh 8.6 with tcltest and tcllib, GNU make, gnuplot, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
 
@@ -149,7 +149,7 @@ Every parameter comes from block runs that the `model` bench (`scripts/model_ben
 | ss_hot | 0.99 | 5.94 / 5.88 | 3.42 / 4.96 |
 | ff_hot | 0.75 | 5.54 / 5.78 | 1.46 / 1.55 |
 
-These are from the sign-off run of 2026-12-20 20:39 UTC, with the transistor figures on schematics at code 4. The gain difference at ss_hot is 0.99 dB, just inside its limit, and comes from the top of the law, where cell 1 now fades on its own tail. The model's noise and compression figures are printed beside the transistors and gate nothing. `model/model_tb.sv` is the model's self-checking testbench on hand-written parameters in `tests/cases/`, which `make test` runs: a code step moves pair 2 by the trim step, a VCTRL step moves the gain by a single pair's slope, both ways, and any unknown output, missing or garbled parameter file fails.
+These are from the sign-off run of 2026-12-21 05:59 UTC, with the transistor figures on schematics at code 4. The gain difference at ss_hot is 0.99 dB, just inside its limit, and comes from the top of the law, where cell 1 now fades on its own tail. The model's noise and compression figures are printed beside the transistors and gate nothing. `model/model_tb.sv` is the model's self-checking testbench on hand-written parameters in `tests/cases/`, which `make test` runs: a code step moves pair 2 by the trim step, a VCTRL step moves the gain by a single pair's slope, both ways, and any unknown output, missing or garbled parameter file fails.
 
 ## AGC loop
 
@@ -172,7 +172,7 @@ agc corner=tt code=0 settled=1 settling_us=39.42 final_vctrl_v=1.2273 final_gain
 
 A run that does not settle prints `settled=0 settling_us=none` and stops with a FATAL message. `scripts/agc.tcl` compiles the loop once, runs every corner at codes 0 and 7, and writes the table below into `build/agc/agc_table.md` (generated). It fails on a missing parameter file (naming `signoff run` and `make model`, which write them), a loop that does not settle, an output line that does not parse, or a failed run. `-params FOLDER` reads the corners from another folder, and `-file PARAMS` runs the two codes on one parameter file.
 
-The table below comes from `make agc` of 2026-12-20 20:39 UTC in the same CI run, on the parameter files of its sign-off run (`build/signoff/noon_ladder/spec/model`), so every figure is the model's.
+The table below comes from `make agc` of 2026-12-21 06:00 UTC in the same CI run, on the parameter files of its sign-off run (`build/signoff/noon_ladder/spec/model`), so every figure is the model's.
 
 | Corner | Code | Settling time (us) | Final VCTRL (V) | Final gain (dB) | Output level (dBm) |
 |---|---|---|---|---|---|
