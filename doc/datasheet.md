@@ -91,7 +91,7 @@ The rows below are not met in this run. Each binding row stands in `signoff/pend
 |---|---|---|---|
 | `noise_figure_typical` | at most 4.5 dB | 4.65 dB at tt | stretch row, which gates nothing |
 | `law_error` | at most 2 dB | 3.64 dB at ss_cold sample 3 | tool: signoff reads each out_of_reach record of the locked row as the name of a file and reports "there is no file" for the lock's three records, which are sentences that name doc/notes/law-error.md and doc/notes/law-calculation.md; the row is still measured and printed: 2.36 to 3.64 dB after trim on the transistors, ten samples at each corner (worst 2.89 tt, 3.64 ss_cold, 2.96 ss_hot, 3.53 ff_hot), against 2 dB, held out of reach by the lock with three attempts; the floor is in doc/notes/law-calculation.md |
-| `noise_figure_supply` | at most 6 dB | 6.14 dB at ff_hot vdd=1.62 | 6.14 dB at ff with 1.62 V, 85 C and low passives on the extracted core against 6 dB, the best figure after three attempts recorded in the commit "Noise figure at both supply ends: three attempts at the 1.62 V miss"; 5.87 dB at 1.98 V, and 5.98 dB at ss_hot with 1.62 V, the next worst; at 1.62 V the steering gives cell 0 less current and cell 1 more, and the fast devices of cell 0 lose output resistance with OUT at 0.83 V, so the gain ahead of the buffer falls (doc/notes/noise-figure-ss-hot.md) |
+| `noise_figure_supply` | at most 6 dB | 6.14 dB at ff_hot vdd=1.62 | 6.14 dB at ff with 1.62 V, 85 C and low passives on the extracted core against 6 dB, the best figure after three recorded attempts (doc/notes/noise-figure-ss-hot.md); 5.87 dB at 1.98 V, and 5.98 dB at ss_hot with 1.62 V, the next worst; at 1.62 V the steering gives cell 0 less current and cell 1 more, and the fast devices of cell 0 lose output resistance with OUT at 0.83 V, so the gain ahead of the buffer falls |
 | `law_rise` | at most 0.1 dB | 0.135 dB at ss_cold | 0.103 dB at tt (the gain rises from 0.885 VDD to VDD with the steering's tail) and 0.135 dB at ss_cold (from 0.305 to 0.395 VDD, below VCTRL_MIN, where pair 1 starts to feed cell 1) on the extracted core against 0.1 dB; 0.021 at ss_hot and 0.011 at ff_hot; three recorded attempts in doc/notes/cells-holdoff-cliff.md |
 
 Other open items of `signoff/pending`:

@@ -107,4 +107,14 @@ Fast transistors at 1.62 V and 85 C miss the limit by 0.14 dB, and the row stand
 - The steering gives cell 0 15.2 mA instead of 17.0 mA. The tail delivers 5 % less, because the copy of the reference that feeds the tail's diode and the tail device itself see less drain voltage, and VCTRL_MIN lies 22 mV instead of 27 mV below VR1A while the pairs' transition width follows temperature, so the head passes 94 % of the tail to IB0 instead of 96 % and 6.0 uA instead of 4.4 uA to cell 1.
 - OUT sits at 0.83 V instead of 1.12 V. There the fast input and cascode devices of cell 0 each show 23 mS of output conductance (9 and 10 mS at ss_hot), so the gain from T0 to OUT is 7.7 against 8.8 at 1.98 V and 9.4 at ss_hot, and the buffer's part grows with the inverse square of that gain.
 
-From 1.98 to 1.62 V the parts of F - 1 grow by 0.08 for cell 0's input device, 0.10 for the buffer pair and the loads (R_L and the buffer's), 0.03 for cell 1's input device and 0.01 for the rest. A steering that gave cell 0 its 1.98 V current at 1.62 V and halved cell 1's (the IB0 and IB1 output mirrors resized in a scratch copy of the extracted core) reads 6.04 dB, so the steering alone cannot bring this case within the limit.
+From 1.98 to 1.62 V the parts of F - 1 grow by 0.08 for cell 0's input device, 0.10 for the buffer pair and the loads (R_L and the buffer's), 0.03 for cell 1's input device and 0.01 for the rest.
+
+Three attempts at the cause, each calculated from these parts and run at ff, 1.62 V and 85 C on scratch netlists, none kept. The design itself reads 6.015 dB there on the schematic and 6.136 dB on the extracted core.
+
+| attempt | change | schematic (dB) | extracted core (dB) | why not kept |
+|---|---|---|---|---|
+| 1 | tail 88 um instead of 80 um, so that IB0 at 1.62 V equals its 1.98 V value (calculated about -0.09 dB) | 5.949 | 6.062 (IB0 mirror 9 % wider) | misses, and puts about 1.5 mA more into cell 0 at tt, where the supply current is 21.7 mA against 22 mA |
+| 2 | VR1A, VR1B and VR0 one divider unit higher, t0 kept (IB1 4.9 uA) | 5.992 | 6.038 with IB0 as in attempt 1 and the IB1 mirror at 45 % of its width | misses even as that bound, and moves the head of the law |
+| 3 | 2 mA of OUT's current from an ideal source (OUT 0.96 V); cell 0's cascode at L 0.25 um | 5.987; 6.058 | | misses; with 4 mA the pfet load leaves saturation (6.010 dB) |
+
+The best figure is therefore the design's own, 6.14 dB. R_T at 64 ohm reads 5.852 dB on the extracted core but leaves the input above 50 ohm at VCTRL_MIN at tt and S11 at -9.83 dB at ss_cold with the coil 10 % low, so it is not taken.
